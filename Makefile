@@ -1,0 +1,33 @@
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build typical test tcl-tests signoff divider-check clean
+
+all: typical
+
+include mk/sequencer.mk
+
+build: build/sequencer/sequencer.spice divider-check
+
+# the committed divider netlist must be the one its script types out
+divider-check: scripts/divider.tcl spice/divider.spice
+	tclsh scripts/divider.tcl build/divider.spice
+	cmp build/divider.spice spice/divider.spice
+
+# whole regulator at the typical corner, 0 and 5 mA
+typical: build
+	$(SIGNOFF) sim signoff/arireg.toml top --corner tt --at iload=0,0.005
+
+test: build tcl-tests signoff
+
+tcl-tests:
+	tclsh tests/all.tcl
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+loop: regulation loop gain of the analog blocks, broken at vfb
+.include ../spice/ptat_ref.spice
+.include ../spice/ota_p.spice
+.include ../spice/pass_stage.spice
+.include ../spice/divider.spice
+.include ../spice/arireg.spice
+.param iload=0
+.option method=gear reltol=1e-4
+
+* supplies and enables, enables through the level shifters' output resistance
+Vdd vdd_source 0 {vdd}
+Rdd vdd_source vdd 0.5
+Ven enable_source 0 {vdd}
+Ren enable_source enable 2k
+Vref vref_source 0 0.6
+Rref vref_source vref 1k
+
+* load, the only ideal element
+Iload vout 0 {iload}
+
+* break between the divider tap (return side) and the amplifier input
+Vprobe loop_x loop_y dc 0 ac 0
+Iprobe 0 loop_y dc 0 ac 0
+Xdut vdd 0 vref enable enable enable vout loop_y loop_x bias_ok vout_low arireg_analog
+
+.control
+set num_threads=1
+op
+echo "vout_dc = $&v(vout)"
+.include measure/loopgain.ctl
+.include measure/margins.ctl
+.endc
+.end

@@ -1,0 +1,29 @@
+psrr: supply rejection at 100 kHz, analog blocks with enables high
+.include ../spice/ptat_ref.spice
+.include ../spice/ota_p.spice
+.include ../spice/pass_stage.spice
+.include ../spice/divider.spice
+.include ../spice/arireg.spice
+.param iload=0
+.option method=gear reltol=1e-4
+
+* supply with the ripple, enables from the same supply
+Vdd vdd_source 0 dc {vdd} ac 1
+Rdd vdd_source vdd 0.5
+Ren vdd enable 2k
+Vref vref_source 0 0.6
+Rref vref_source vref 1k
+
+* load sink, the only ideal element
+Iload vout 0 {iload}
+
+Xdut vdd 0 vref enable enable enable vout vfb vfb bias_ok vout_low arireg_analog
+
+.control
+set num_threads=1
+ac dec 20 1k 10meg
+let psrr_curve = -db(v(vout) / v(vdd_source))
+meas ac psrr_db find psrr_curve at=100k
+echo "psrr_db = $&psrr_db"
+.endc
+.end

@@ -1,0 +1,160 @@
+# Runs a whole-regulator transient deck for signoff as a command bench.
+#
+# ngspice can stop at a clock edge of the sequencer when the kit's PSP model
+# returns NaN within a Newton step (see the design notes). The deck is then
+# run again from the start with the next, smaller maximum step. Only a run
+# that ends without an error is reported, together with the number of
+# attempts. Any other error ends the bench at once.
+#
+# usage: tclsh scripts/tran_bench.tcl DECK ?MAXSTEP ...?
+
+namespace eval tran_bench {
+    variable default_steps {10n 7n 4n 2n}
+}
+
+proc tran_bench::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc tran_bench::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# the deck with absolute include paths and its maximum step set; the cells
+# come first and the run's header last, so that its parameters win over the
+# deck's defaults as they do for a plain deck
+proc tran_bench::compose {deck_text deck_dir header netlist max_step} {
+    set lines [split [string trimright $deck_text] \n]
+    set title [lindex $lines 0]
+    if {[string trim $title] eq "" || [string index [string trim $title] 0] eq "."} {
+        error "deck has no title line"
+    }
+    if {[string tolower [string trim [lindex $lines end]]] ne ".end"} {
+        error "deck does not end with .end"
+    }
+
+    set out [list $title ".include $netlist"]
+    set step_lines 0
+    foreach line [lrange $lines 1 end-1] {
+        if {[regexp -nocase {^(\s*\.include\s+)(\S+)\s*$} $line -> head path]} {
+            set path [string trim $path {"'}]
+            if {[file pathtype $path] ne "absolute"} {
+                set path [file normalize [file join $deck_dir $path]]
+            }
+            set line "$head$path"
+        } elseif {[regexp {^\s*set\s+tran_max\s*=} $line]} {
+            set line "set tran_max = $max_step"
+            incr step_lines
+        } elseif {[regexp -nocase {^\s*\.(lib|temp|option|options)\s} $line]} {
+            error "deck sets its own models or options: $line"
+        }
+        lappend out $line
+    }
+    if {$step_lines != 1} {
+        error "deck must set tran_max exactly once, found $step_lines"
+    }
+    lappend out ".include $header" .end
+    return "[join $out \n]\n"
+}
+
+# ok, stopped (timestep too small, worth another attempt) or failed; every
+# error after a stop follows from the missing data, so the stop decides
+proc tran_bench::classify {status log} {
+    if {[regexp -nocase {timestep too small} $log]} {
+        return stopped
+    }
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error\M} $line]} {
+            return failed
+        }
+    }
+    if {$status != 0} {
+        return failed
+    }
+    return ok
+}
+
+# the name = number lines of a log, in order
+proc tran_bench::figures {log} {
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+            lappend found "$name = $value"
+        }
+    }
+    return $found
+}
+
+proc tran_bench::simulate {deck log_path} {
+    set simulator [expr {[info exists ::env(TRAN_BENCH_SIMULATOR)] ? $::env(TRAN_BENCH_SIMULATOR) : "ngspice"}]
+    set status [catch {exec {*}$simulator -b $deck >& $log_path} message options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status [lindex $code end]
+        } else {
+            set status 1
+        }
+    }
+    list $status [read_file $log_path]
+}
+
+proc tran_bench::main {argv {out stdout}} {
+    variable default_steps
+    if {[llength $argv] < 1} {
+        error "usage: tran_bench.tcl DECK ?MAXSTEP ...?"
+    }
+    set deck_path [file normalize [lindex $argv 0]]
+    set steps [lrange $argv 1 end]
+    if {[llength $steps] == 0} {
+        set steps $default_steps
+    }
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set; run this bench through signoff"
+        }
+    }
+
+    set deck_text [read_file $deck_path]
+    set attempt 0
+    foreach step $steps {
+        incr attempt
+        set run [file join $::env(SIGNOFF_DIR) attempt$attempt]
+        write_file $run.sp [compose $deck_text [file dirname $deck_path] \
+            $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $step]
+        lassign [simulate $run.sp $run.log] status log
+        set verdict [classify $status $log]
+        puts $out "note: attempt $attempt, maximum step $step: $verdict (log in [file tail $run].log)"
+        switch -- $verdict {
+            ok {
+                foreach line [figures $log] {
+                    puts $out $line
+                }
+                puts $out "tran_attempts = $attempt"
+                return 0
+            }
+            stopped {
+                continue
+            }
+            default {
+                puts $out "error: the simulation failed, see [file tail $run].log"
+                return 1
+            }
+        }
+    }
+    puts $out "error: ngspice stopped early in all $attempt attempts"
+    return 1
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {tran_bench::main $argv} code]} {
+        puts "error: $code"
+        exit 1
+    }
+    exit $code
+}

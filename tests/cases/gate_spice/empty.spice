@@ -1,0 +1,2 @@
+* no cells here
+R1 a b 1k

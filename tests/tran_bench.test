@@ -1,0 +1,117 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases tran_bench]
+source [file join $root scripts tran_bench.tcl]
+
+proc deck {} {
+    tran_bench::read_file [file join $::cases rc.sp]
+}
+
+proc composed {{step 4n}} {
+    split [string trimright [tran_bench::compose [deck] $::cases /run/header.spice /run/cells.spice $step]] \n
+}
+
+# runs main in a scratch folder with the fake simulator, returns its exit code and output
+proc run_main {args} {
+    set dir [makeDirectory run[incr ::run_count]]
+    set saved [array get ::env]
+    set ::env(SIGNOFF_DIR) $dir
+    set ::env(SIGNOFF_HEADER) /run/header.spice
+    set ::env(SIGNOFF_NETLIST) /run/cells.spice
+    set ::env(TRAN_BENCH_SIMULATOR) [list [info nameofexecutable] [file join $::cases fake_ngspice.tcl]]
+    set channel [open [file join $dir out.txt] w]
+    set code [catch {tran_bench::main [list [file join $::cases rc.sp] {*}$args] $channel} result]
+    close $channel
+    array unset ::env
+    array set ::env $saved
+    set text [tran_bench::read_file [file join $dir out.txt]]
+    if {$code} {
+        return [list error $result]
+    }
+    list $result $text
+}
+set run_count 0
+
+test compose-order {netlist after the title, header last before .end} -body {
+    set lines [composed]
+    list [lindex $lines 1] [lindex $lines end-2] [lindex $lines end-1] [lindex $lines end]
+} -result {{.include /run/cells.spice} .endc {.include /run/header.spice} .end}
+
+test compose-paths {relative includes become absolute} -body {
+    set lines [composed]
+    list [expr {[lsearch -exact $lines ".include [file join $root spice arireg.spice]"] >= 0}] \
+        [expr {[lsearch -exact $lines ".include [file join $root benches measure window.ctl]"] >= 0}]
+} -result {1 1}
+
+test compose-step {the maximum step of the attempt replaces the deck's} -body {
+    set lines [composed 7n]
+    list [lsearch -all -inline -regexp $lines {^set tran_max}] [lsearch -exact $lines {set tran_max = 10n}]
+} -result {{{set tran_max = 7n}} -1}
+
+test compose-no-step {a deck without tran_max is refused} -body {
+    tran_bench::compose [string map {{set tran_max = 10n} {}} [deck]] $cases h n 4n
+} -returnCodes error -result {deck must set tran_max exactly once, found 0}
+
+test compose-two-steps {a deck setting tran_max twice is refused} -body {
+    tran_bench::compose [string map {{set tran_max = 10n} "set tran_max = 10n\nset tran_max = 5n"} [deck]] $cases h n 4n
+} -returnCodes error -result {deck must set tran_max exactly once, found 2}
+
+test compose-options {a deck with its own options is refused} -body {
+    tran_bench::compose [string map {{.param iload=0} ".param iload=0\n.option reltol=1e-2"} [deck]] $cases h n 4n
+} -returnCodes error -match glob -result {deck sets its own models or options:*}
+
+test compose-no-end {a deck without .end is refused} -body {
+    tran_bench::compose [string map {.end {}} [deck]] $cases h n 4n
+} -returnCodes error -result {deck does not end with .end}
+
+test compose-no-title {a deck that starts with a dot line is refused} -body {
+    tran_bench::compose ".include x\n.end\n" $cases h n 4n
+} -returnCodes error -result {deck has no title line}
+
+test classify-ok {a clean run} -body {
+    tran_bench::classify 0 "vout = 1.2\n"
+} -result ok
+
+test classify-stopped {timestep too small, even with the errors that follow it} -body {
+    tran_bench::classify 1 "doAnalyses: TRAN:  Timestep too small; time = 1e-6\nerror: the wave never reaches its level\n"
+} -result stopped
+
+test classify-error {an error line fails the run} -body {
+    tran_bench::classify 0 "Error: unknown subckt\n"
+} -result failed
+
+test classify-status {a non-zero exit without a message fails the run} -body {
+    tran_bench::classify 1 "vout = 1.2\n"
+} -result failed
+
+test figures-lines {only name = number lines are figures} -body {
+    tran_bench::figures "a = 1\nb         =  2 at= 3\nc = text\nd = -4e-06\n"
+} -result {{a = 1} {d = -4e-06}}
+
+test main-retry {two stops, then the figures of the third attempt} -body {
+    lassign [run_main 10n 7n 4n] code text
+    list $code [regexp {vout_error_pct = 0.08\niq_ua = 54.6\ntran_attempts = 3\n$} $text] \
+        [regexp -all {: stopped} $text]
+} -result {0 1 2}
+
+test main-exhausted {stops in every attempt fail the bench} -body {
+    lassign [run_main 10n 7n] code text
+    list $code [regexp {error: ngspice stopped early in all 2 attempts} $text] [regexp {tran_attempts} $text]
+} -result {1 1 0}
+
+test main-error {an error ends the bench without another attempt} -body {
+    lassign [run_main 3n 4n] code text
+    list $code [regexp {attempt 1, maximum step 3n: failed} $text] [regexp {attempt 2} $text]
+} -result {1 1 0}
+
+test main-outside-signoff {the bench refuses to run without signoff's files} -body {
+    set saved [array get ::env]
+    array unset ::env SIGNOFF_*
+    set code [catch {tran_bench::main [list [file join $cases rc.sp]]} result]
+    array set ::env $saved
+    list $code $result
+} -result {1 {SIGNOFF_DIR is not set; run this bench through signoff}}
+
+cleanupTests
