@@ -1,4 +1,5 @@
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build typical test tcl-tests signoff divider-check clean
@@ -16,7 +17,7 @@ divider-check: scripts/divider.tcl spice/divider.spice
 
 # whole regulator at the typical corner, 0 and 5 mA
 typical: build
-	$(SIGNOFF) sim signoff/arireg.toml top --corner tt --at iload=0,0.005
+	$(SIGNOFF) sim signoff/arireg.toml top --corner tt --at iload=0,0.005 -j $(JOBS)
 
 test: build tcl-tests signoff
 
@@ -26,7 +27,7 @@ tcl-tests:
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  $(SIGNOFF) run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
 clean:

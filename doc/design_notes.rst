@@ -26,35 +26,64 @@ bench and requires at least 1.14 V at every corner and load.
 ngspice stops at clock edges of the sequencer
 ---------------------------------------------
 
-The whole-regulator transients (top, off, supplies) stopped with "timestep
+The whole-regulator transients (top, off and the supply sequences) stopped with "timestep
 too small" at a clock edge, at a different edge for every change of load,
-step or solver option. A shim around the kit's compiled PSP model, used only
-for this diagnosis, showed the cause: within one Newton iteration at a clock
-edge the clock inverter inside a flip-flop jumps to about 1e7 V, the PSP
-evaluation returns NaN, and every later attempt starts from the NaN solution,
-so the step is cut until ngspice gives up. A single toggling
-sg13g2_dfrbpq_1 reproduces it within 60 us in three runs of eight, with any
-integration method, with KLU, with rshunt and with an ideal clock. An
-inverter chain never failed.
+corner, step or solver option. A wrapper around the PDK's compiled PSP model,
+used only for this diagnosis and not kept, showed the cause. Within one
+Newton iteration at a clock edge the clock inverter inside a flip-flop jumps
+to about 1e7 V, the PSP evaluation returns NaN, and every later attempt at
+that time point starts from the NaN solution, so the step is cut until
+ngspice gives up. A single toggling sg13g2_dfrbpq_1 over 600 clock cycles
+stopped in two to seven runs of eight (clock edges from 0.8 to 1.5 ns), with
+trap or gear integration, with 1 pF on the clock and with an ideal clock. A
+chain of three inverters never stopped. KLU, rshunt and a smaller maximum
+step did not cure the whole sequencer.
 
-Fix: the option cshunt=5e-15 places 5 fF from every circuit node to ground,
-which stands for the wiring of the blocks that are not drawn yet and keeps
-the Newton steps at the edges small. With it the top bench ran at the typical
-corner at 0 and 5 mA. The option applies to every bench. A run that still
-stops is reported by signoff as not measured, never as a pass. The top bench
-runs for 15 us (EN at 1 us, settled window from 10 to 15 us), which halves
-the number of clock edges.
+Two measures keep the runs going. The option cshunt=5e-15 places 5 fF from
+every circuit node to ground, which stands for the wiring of the blocks that
+are not drawn yet and makes the stops rarer. The benches that run the
+sequencer are started through scripts/tran_bench.tcl, which runs the same
+deck again from the start with a smaller maximum step when ngspice stops, and
+reports only a run that reaches its end, with the number of attempts
+(tran_attempts). In the first runs the top bench at slow_cold, 5 mA, stopped
+at 3.05 us with a 10 ns maximum step and completed with 7 ns. The top bench
+also runs for 15 us instead of 25 us (EN at 1 us, settled window from 10 to
+15 us), which removes 100 clock cycles.
 
 A resistive supply feed in the top bench made ngspice stop at clock edges for
 the same reason, so the supplies are ideal sources at the corner voltage.
 
+Output overshoot after a supply dip
+-----------------------------------
+
+In the first supply-sequence bench at tt (schematic), a dip of VDD from 3.3 V to 1.0 V
+for 2 us, with 1 us edges, drove VOUT to 2.05 V when VDD returned. BIAS_OK
+stayed high through the dip: the reference stops below about 1.5 V, but the
+detector's sense node kept its charge, so the sequencer kept every enable
+and PG high. The error amplifier had pulled the pass gate to 0.55 V while
+VOUT fell, and on the 2.3 V/us return of VDD the amplifier's 10 uA could not
+lift the gate through the Miller capacitor, so the pass device conducted
+fully and only the 30 uA bleed discharged the 100 pF afterwards.
+
+Fix: ptat_ref has a supply monitor (a six-unit rhigh divider with its tap at
+VDD / 3 on an NMOS, against a weak PMOS pull-up, 2 uA while enabled) that
+discharges the sense node while VDD is low. BIAS_OK then falls, the
+sequencer returns to its bias step, the pass stage holds its gate at VDD,
+and the start-up kick is armed for the return of VDD. On a slow ramp of a
+ptat_ref block transient (schematic) BIAS_OK falls at VDD = 1.91 V and rises
+at 1.98 V at tt, 2.20 V and 2.26 V at slow_cold, 1.40 V and 1.51 V at
+fast_hot.
+
 Error amplifier gain at the top of the gate window
 --------------------------------------------------
 
-With T7 and T8 at the library's W/L, the output PMOS T8 left saturation at
-fast_hot and 0 mA, where the pass gate sits near VDD - 0.45 V, and the
-amplifier gain fell well below 50 dB. T7 and T8 are now 40 um / 4 um in four
-fingers (W/L = 10), which keeps their saturation voltage near 0.2 V there.
+At fast_hot and 0 mA the pass gate sits near VDD - 0.45 V, where the output
+PMOS T8 of the library's sizing has no saturation headroom. T7 and T8 are now
+40 um / 4 um in four fingers (W/L = 10). An open-loop DC sweep of ota_p alone
+at fast_hot (schematic, a run outside the benches) still gave about 47.5 dB
+at that end of the window, against the plan's target of 50 dB, and about
+57 dB in the middle. The load regulation row holds with this gain (dcload),
+so the shortfall is recorded here and not fixed yet.
 
 False BIAS_OK from the reference at a low supply
 ------------------------------------------------
@@ -98,3 +127,11 @@ gt, lt, ge and le. A let or meas that fails keeps the value of an earlier
 run, so every measurement script first unlets its outputs and ends by
 checking that each output exists, and quits with an error otherwise. The
 tcltest suite runs these scripts on small decks with known answers.
+
+The first dcload bench found its operating point with an operating point
+analysis and swept the load with a DC sweep. The operating point of the
+enabled regulator failed to converge (singular matrix at the internal nodes
+of the rhigh units) for the slow_cold corner and for about half of its
+mismatch samples. The bench now starts from the all-off state, enables the
+blocks at 0.1 us, and reads the settled output from a transient at the load
+of the run, at 0 mA and at 5 mA.

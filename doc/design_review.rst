@@ -40,11 +40,15 @@ whose bench is not built yet, stands on the pending list of signoff.
      - The pass stage holds its gate at VDD unless EN_PASS, EN_AMP and
        BIAS_OK are all high (three-input NAND on VDD). Every ls_up output
        settles low with VDDL absent. The sequencer returns to its bias step
-       when BIAS_OK falls.
-     - supplies: vout_peak_v for VDDL absent at 3.6 V, a 3 us VDD ramp with
-       EN high and a VDD dip to 1.0 V, and iabsent_ua (rows supplies_peak
-       and supplies_absent). The 1 ms ramp with EN high is not run yet and
-       is on the pending list.
+       when BIAS_OK falls, and a supply monitor in ptat_ref pulls BIAS_OK
+       low while VDD is below about 2 V, so a dip of VDD restarts the
+       sequence.
+     - absent: vout_peak_v and iabsent_ua with VDDL absent at 3.6 V (rows
+       absent_peak and absent_current); ramp: vout_peak_v through a 3 us
+       VDD ramp with EN high (row ramp_peak); dip: vout_peak_v through a
+       VDD dip to 1.0 V after power-good (row dip_peak). These rows are
+       the project's own. The 1 ms ramp with EN high is not run yet and is
+       on the pending list.
    * - R4
      - high
      - Divider ratio mismatch near 1.1 % at 3 sigma with two large halves.
