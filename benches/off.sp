@@ -1,6 +1,6 @@
 off: power-down current, enable low from the start and enable falling after power-good
 .include ../spice/arireg.spice
-.param t_enable=1u t_fall=10u t_clock_stop={t_fall + 50n} t_stop={t_fall + 20u}
+.param t_enable=1u t_fall=11u t_clock_stop={t_fall + 50n} t_stop={t_fall + 20u}
 .csparam t_fall={t_fall} t_stop={t_stop} logic_high={vddl}
 
 * shared reference, clock and reset, the clock stopping 50 ns after enable falls

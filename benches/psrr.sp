@@ -5,7 +5,7 @@ psrr: supply rejection at 100 kHz, analog blocks with enables high
 .include ../spice/divider.spice
 .include ../spice/arireg.spice
 .param iload=0
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 gminsteps=100
 
 * supply with the ripple, enables from the same supply
 Vdd vdd_source 0 dc {vdd} ac 1
@@ -18,6 +18,12 @@ Rref vref_source vref 1k
 Iload vout 0 {iload}
 
 Xdut vdd 0 vref enable enable enable vout vfb vfb bias_ok vout_low arireg_analog
+
+* starting guess, near the solution at every corner; with it and 100 gmin
+* steps the operating point converges at every corner and load
+.nodeset v(vout)=1.2 v(vfb)=0.6
++ v(xdut.xref.pbias)={vdd-0.9} v(xdut.xref.nbias)=0.6 v(xdut.gate)={vdd-0.8}
++ v(xdut.xref.sense)={vdd-0.1} v(xdut.xref.sense_gate)=0.58
 
 .control
 set num_threads=1

@@ -74,6 +74,21 @@ ptat_ref block transient (schematic) BIAS_OK falls at VDD = 1.91 V and rises
 at 1.98 V at tt, 2.20 V and 2.26 V at slow_cold, 1.40 V and 1.51 V at
 fast_hot.
 
+Output overshoot at the end of a fast supply ramp
+-------------------------------------------------
+
+In the ramp bench at fast_hot (VDD from 0 V to 3.6 V in 3 us with EN high,
+schematic), VOUT peaked at 1.343 V against the project's limit of 1.32 V.
+The supply monitor releases BIAS_OK at about 1.5 V at fast_hot, and with a
+wait of two clocks the sequencer asserted en_pass at about VDD = 2.8 V, while
+VDD still rose at 1.2 V/us. The error amplifier slews the pass gate at about
+10 uA over the 10.8 pF Miller capacitor, under 1 V/us, so the gate fell
+behind VDD and the pass device overdrove the output.
+
+Fix: the sequencer waits 12 clocks after the synchronised BIAS_OK before
+en_amp, so en_pass comes about 2 us after BIAS_OK, when such a ramp has
+ended. This adds 1 us to every wake-up.
+
 Error amplifier gain at the top of the gate window
 --------------------------------------------------
 

@@ -13,7 +13,7 @@ module sequencer (
   output logic FAULT
 );
 
-  localparam int BIAS_SETTLE = 2;
+  localparam int BIAS_SETTLE = 12;
   localparam int AMP_SETTLE = 5;
   localparam int PG_FILTER = 4;
   localparam int BIAS_TIMEOUT = 40;
@@ -79,7 +79,7 @@ module sequencer (
   // The step is held in EN_AMP and EN_PASS. timer counts the clocks since
   // the step began, count the clocks for which the awaited input has held.
   logic [6:0] timer, timer_next;
-  logic [1:0] count, count_next;
+  logic [3:0] count, count_next;
   logic amp_next, pass_next, pg_next, fault_next;
   logic holding, restart;
 

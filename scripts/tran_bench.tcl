@@ -9,7 +9,7 @@
 # usage: tclsh scripts/tran_bench.tcl DECK ?MAXSTEP ...?
 
 namespace eval tran_bench {
-    variable default_steps {10n 7n 4n 2n}
+    variable default_steps {10n 8n 6n 5n 4n 3n 2n}
 }
 
 proc tran_bench::read_file {path} {
