@@ -43,12 +43,14 @@ Two measures keep the runs going. The option cshunt=5e-15 places 5 fF from
 every circuit node to ground, which stands for the wiring of the blocks that
 are not drawn yet and makes the stops rarer. The benches that run the
 sequencer are started through scripts/tran_bench.tcl, which runs the same
-deck again from the start with a smaller maximum step when ngspice stops, and
-reports only a run that reaches its end, with the number of attempts
-(tran_attempts). In the first runs the top bench at slow_cold, 5 mA, stopped
-at 3.05 us with a 10 ns maximum step and completed with 7 ns. The top bench
-also runs for 15 us instead of 25 us (EN at 1 us, settled window from 10 to
-15 us), which removes 100 clock cycles.
+deck again from the start with another maximum step, or with gear in place of
+trapezoidal integration, when ngspice stops, and reports only a run that
+reaches its end, with the number of attempts (tran_attempts). In the first
+runs the top bench at slow_cold, 5 mA, stopped at 3.05 us with a 10 ns
+maximum step and completed with 7 ns. The top bench also runs for 15 us
+instead of 25 us (EN at 1 us, settled window from 10 to 15 us), which removes
+100 clock cycles. The stops remain a lottery: a run that stops in every
+attempt is reported as not measured and listed as pending.
 
 A resistive supply feed in the top bench made ngspice stop at clock edges for
 the same reason, so the supplies are ideal sources at the corner voltage.
@@ -143,10 +145,23 @@ run, so every measurement script first unlets its outputs and ends by
 checking that each output exists, and quits with an error otherwise. The
 tcltest suite runs these scripts on small decks with known answers.
 
-The first dcload bench found its operating point with an operating point
-analysis and swept the load with a DC sweep. The operating point of the
-enabled regulator failed to converge (singular matrix at the internal nodes
-of the rhigh units) for the slow_cold corner and for about half of its
-mismatch samples. The bench now starts from the all-off state, enables the
-blocks at 0.1 us, and reads the settled output from a transient at the load
-of the run, at 0 mA and at 5 mA.
+Operating point of the enabled regulator
+----------------------------------------
+
+The operating point of the analog blocks with every enable high often failed
+to converge (singular matrix at the internal nodes of the rhigh units, then
+failed gmin, source and transient stepping), at a different corner, load or
+mismatch sample for every small change of the netlist. The self-biased
+reference has a zero-current state as well, so the search from 0 V is hard.
+
+The dcload bench no longer needs it: it starts from the all-off state,
+enables the blocks at 0.1 us, and reads the settled output from a transient
+at the load of the run, at 0 mA and at 5 mA. The loop and psrr benches need
+an operating point for the AC analysis, so they give ngspice a starting
+guess (.nodeset) on VOUT, the feedback node, the pass gate and the
+reference's bias and detector nodes, and use 100 gmin steps. A guess only steers the search:
+at tt and 0 mA, where the loop bench also converged without it, the phase
+margin moved from 76.11 deg to 76.09 deg. The order of the
+guesses mattered (another order failed at slow_cold, 5 mA), which shows how
+narrow the margin still is.
+

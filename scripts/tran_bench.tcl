@@ -1,15 +1,14 @@
-# Runs a whole-regulator transient deck for signoff as a command bench.
-#
-# ngspice can stop at a clock edge of the sequencer when the kit's PSP model
+# ngspice can stop at a clock edge of the sequencer when the PDK's PSP model
 # returns NaN within a Newton step (see the design notes). The deck is then
-# run again from the start with the next, smaller maximum step. Only a run
-# that ends without an error is reported, together with the number of
-# attempts. Any other error ends the bench at once.
+# run again from the start with the next maximum step, and with gear
+# integration where an attempt is written as 5n:gear. Only a run that ends
+# without an error is reported, with the number of attempts. Any other error
+# ends the bench at once.
 #
-# usage: tclsh scripts/tran_bench.tcl DECK ?MAXSTEP ...?
+# usage: tclsh scripts/tran_bench.tcl DECK ?MAXSTEP[:METHOD] ...?
 
 namespace eval tran_bench {
-    variable default_steps {10n 8n 6n 5n 4n 3n 2n}
+    variable default_steps {10n 10n:gear 7n 7n:gear 5n 5n:gear 3n 3n:gear}
 }
 
 proc tran_bench::read_file {path} {
@@ -28,7 +27,7 @@ proc tran_bench::write_file {path text} {
 # the deck with absolute include paths and its maximum step set; the cells
 # come first and the run's header last, so that its parameters win over the
 # deck's defaults as they do for a plain deck
-proc tran_bench::compose {deck_text deck_dir header netlist max_step} {
+proc tran_bench::compose {deck_text deck_dir header netlist max_step {method {}}} {
     set lines [split [string trimright $deck_text] \n]
     set title [lindex $lines 0]
     if {[string trim $title] eq "" || [string index [string trim $title] 0] eq "."} {
@@ -49,6 +48,9 @@ proc tran_bench::compose {deck_text deck_dir header netlist max_step} {
             set line "$head$path"
         } elseif {[regexp {^\s*set\s+tran_max\s*=} $line]} {
             set line "set tran_max = $max_step"
+            if {$method ne ""} {
+                append line "\noption method=$method"
+            }
             incr step_lines
         } elseif {[regexp -nocase {^\s*\.(lib|temp|option|options)\s} $line]} {
             error "deck sets its own models or options: $line"
@@ -107,7 +109,7 @@ proc tran_bench::simulate {deck log_path} {
 proc tran_bench::main {argv {out stdout}} {
     variable default_steps
     if {[llength $argv] < 1} {
-        error "usage: tran_bench.tcl DECK ?MAXSTEP ...?"
+        error "usage: tran_bench.tcl DECK ?MAXSTEP\[:METHOD\] ...?"
     }
     set deck_path [file normalize [lindex $argv 0]]
     set steps [lrange $argv 1 end]
@@ -124,12 +126,16 @@ proc tran_bench::main {argv {out stdout}} {
     set attempt 0
     foreach step $steps {
         incr attempt
+        lassign [split $step :] max_step method
+        if {$method ni {"" trap gear}} {
+            error "unknown integration method in $step"
+        }
         set run [file join $::env(SIGNOFF_DIR) attempt$attempt]
         write_file $run.sp [compose $deck_text [file dirname $deck_path] \
-            $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $step]
+            $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $max_step $method]
         lassign [simulate $run.sp $run.log] status log
         set verdict [classify $status $log]
-        puts $out "note: attempt $attempt, maximum step $step: $verdict (log in [file tail $run].log)"
+        puts $out "note: attempt $attempt, maximum step $max_step[expr {$method eq "" ? "" : ", $method"}]: $verdict (log in [file tail $run].log)"
         switch -- $verdict {
             ok {
                 foreach line [figures $log] {

@@ -70,6 +70,25 @@ test compose-no-title {a deck that starts with a dot line is refused} -body {
     tran_bench::compose ".include x\n.end\n" $cases h n 4n
 } -returnCodes error -result {deck has no title line}
 
+test compose-method {an attempt with gear sets the method after the step} -body {
+    set lines [split [string trimright [tran_bench::compose [deck] $cases h n 5n gear]] \n]
+    set at [lsearch -exact $lines {set tran_max = 5n}]
+    lindex $lines [expr {$at + 1}]
+} -result {option method=gear}
+
+test compose-no-method {an attempt without a method leaves the deck's} -body {
+    lsearch -all -inline -glob [composed] {option method*}
+} -result {}
+
+test main-method {the method of an attempt is reported with it} -body {
+    lassign [run_main 10n 4n:gear] code text
+    list $code [regexp {attempt 2, maximum step 4n, gear: ok} $text] [regexp {tran_attempts = 2} $text]
+} -result {0 1 1}
+
+test main-unknown-method {an unknown method is refused} -body {
+    run_main 4n:euler
+} -result {error {unknown integration method in 4n:euler}}
+
 test classify-ok {a clean run} -body {
     tran_bench::classify 0 "vout = 1.2\n"
 } -result ok
