@@ -20,7 +20,31 @@ arireg is a 1.20 V linear regulator for the switchable core domain of a low-powe
 
 Figures of the whole regulator from the schematics (sg13_hv devices with junction areas, cparasitic wire loads and 5 fF on every node), produced by `signoff run signoff/arireg.toml`. No block is drawn yet, so no figure comes from an extracted layout, and no real-number model exists yet.
 
-RESULTS_TABLE
+Each figure is the worst over the corners named (tt: 3.3 V, 27 C, VDDL 1.20 V; slow_cold: ss, 3.0 V, -20 C, 1.08 V, wcs passives; fast_hot: ff, 3.6 V, 105 C, 1.32 V, bcs passives), from the schematic netlists.
+
+| Row | Limit | Result | Bench, corners |
+|---|---|---|---|
+| function_tt: VOUT error after power-good, 0 and 5 mA | at most 3 % | 0.082 % | top, tt |
+| function: the same at every corner | at most 3 % | 0.181 % (fast_hot, 0 mA) | top, all three |
+| vout_0ma: VOUT at 0 mA, 30 mismatch samples, 3 sigma | 1.164 to 1.236 V | 1.190 to 1.215 V (fast_hot) | dcload, all three |
+| vout_5ma: VOUT at 5 mA, 30 mismatch samples, 3 sigma | 1.164 to 1.236 V | 1.188 to 1.212 V (fast_hot) | dcload, all three |
+| wake: EN to VOUT within 2 %, 5 mA | at most 10 us | 6.97 us (slow_cold) | top, all three |
+| phase_margin, 0 and 5 mA | at least 45 deg | 75.6 deg (slow_cold, 0 mA) | loop, all three |
+| quiescent current at 0 mA | at most 70 uA | 57.8 uA | top, tt |
+| power_down current at 105 C, VDD and VDDL | at most 2 uA | 1.12 uA (fast_hot) | off, all three |
+| load_regulation, 0 to 5 mA | at most 10 mV | 3.38 mV (fast_hot) | dcload, all three |
+| gm_flatness, -20 to 105 C | at most 1.15 | 1.018 (fast_hot) | gm, all three |
+| bias_startup, three cases | at most 2.0 us | 0.34 us (slow_cold) | bias, all three |
+| wake_peak (own row): VOUT peak during wake-up | at most 1.32 V | 1.202 V | top, all three |
+| pg_after_vout (own row): lowest VOUT while PG is high | at least 1.14 V | 1.190 V (slow_cold, 5 mA) | top, all three |
+| absent_peak (own row): VOUT peak, VDDL absent, VDD to 3.6 V | at most 1.32 V | 0.389 V | absent, all three |
+| absent_current (own row): supply current, VDDL absent | at most 2 uA | 0.41 uA | absent, all three |
+| ramp_peak (own row): VOUT peak, 3 us VDD ramp with EN high | at most 1.32 V | 1.201 V at tt and slow_cold, not measured at fast_hot | ramp |
+| dip_peak (own row): VOUT peak, VDD dip to 1.0 V | at most 1.32 V | 1.201 V at tt and slow_cold, not measured at fast_hot | dip |
+| wake_fast (stretch) | at most 3 us | 6.97 us, not met | top, all three |
+| psrr (stretch), 100 kHz | at least 30 dB | 12.2 dB (slow_cold), not met | psrr, all three |
+
+The real-number model and the sequencer's logic bench, reset test and OpenROAD flow are not built yet, so their rows (model_agreement, logic_bench, logic_reset, logic_routed, logic_setup, logic_hold) have no figure. At fast_hot the ramp and dip benches stopped in every attempt (see Sources below), so those two rows have no figure at that corner. All of these stand on the pending list.
 
 The two stretch rows are out of reach with a Miller-compensated loop and gate nothing: PSRR at 100 kHz is about 1 / (1 + f_u / 100 kHz), and a wake-up within 3 us would need the sequencer's waits and the Miller slew to fit in under 1 us.
 
