@@ -60,7 +60,7 @@ Output overshoot after a supply dip
 
 In the first supply-sequence bench at tt (schematic), a dip of VDD from 3.3 V to 1.0 V
 for 2 us, with 1 us edges, drove VOUT to 2.05 V when VDD returned. BIAS_OK
-stayed high through the dip: the reference stops below about 1.5 V, but the
+stayed high through the dip: the reference cannot run at 1.0 V, but the
 detector's sense node kept its charge, so the sequencer kept every enable
 and PG high. The error amplifier had pulled the pass gate to 0.55 V while
 VOUT fell, and on the 2.3 V/us return of VDD the amplifier's 10 uA could not

@@ -66,8 +66,8 @@ xss sense en_n VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ; same, bias_ok low within 
 * raises bias_ok before the replica conducts and the loop stays off
 xcs sense VSS cap_cmim w=12.5u l=12.5u
 
-* supply monitor: below about 2 v of vdd the reference cannot run, but the
-* sense node would keep its charge and bias_ok with it, so the monitor
+* supply monitor: the reference stops at a low vdd, but the sense node would
+* keep its charge and bias_ok with it, so below about 2 v the monitor
 * discharges sense and the start-up kick is armed again for the return of vdd
 xrm1 VDD monitor_1 VSS rhigh w=0.5u l=101u b=0 ; six equal 275 kohm units, 2 ua at 3.3 v
 xrm2 monitor_1 monitor_2 VSS rhigh w=0.5u l=101u b=0
