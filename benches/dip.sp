@@ -33,5 +33,12 @@ end
 
 meas tran vout_peak_v max v(vout)
 echo "vout_peak_v = $&vout_peak_v"
+
+* power-good must fall in the dip and come back, else a dead regulator would pass
+unlet pg_back
+let pg_half = logic_high / 2
+meas tran pg_back when v(pg)=$&pg_half rise=2
+set require_vector = pg_back
+.include measure/require.ctl
 .endc
 .end

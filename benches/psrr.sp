@@ -20,7 +20,8 @@ Iload vout 0 {iload}
 Xdut vdd 0 vref enable enable enable vout vfb vfb bias_ok vout_low arireg_analog
 
 * starting guess, near the solution at every corner; with it and 100 gmin
-* steps the operating point converges at every corner and load
+* steps the operating point converges at every corner and load, at some only
+* through ngspice's transient fallback
 .nodeset v(vout)=1.2 v(vfb)=0.6
 + v(xdut.xref.pbias)={vdd-0.9} v(xdut.xref.nbias)=0.6 v(xdut.gate)={vdd-0.8}
 + v(xdut.xref.sense)={vdd-0.1} v(xdut.xref.sense_gate)=0.58

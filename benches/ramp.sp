@@ -1,7 +1,7 @@
 ramp: analog supply ramped from 0 V in 3 us with enable already high
 .include ../spice/arireg.spice
 .param t_ramp=3u t_stop=12u
-.csparam t_stop={t_stop}
+.csparam t_stop={t_stop} logic_high={vddl}
 
 Vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 Vddl vddl 0 {vddl}
@@ -18,11 +18,16 @@ Xdut vdd vddl 0 vref en clk rst_n vout pg fault arireg
 
 .control
 set num_threads=1
-save v(vout)
+save v(vout) v(pg)
 set tran_max = 10n
 tran 2n $&t_stop 0 $tran_max
 
 meas tran vout_peak_v max v(vout)
 echo "vout_peak_v = $&vout_peak_v"
+
+* a regulator that never starts would pass the peak, so power-good must come
+let rise_wave = v(pg)
+let rise_level = logic_high / 2
+.include measure/first_rise.ctl
 .endc
 .end

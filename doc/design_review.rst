@@ -70,9 +70,9 @@ whose bench is not built yet, stands on the pending list of signoff.
      - Load regulation near 40 mV with too little amplifier gain, and no
        headroom for T8 at fast_hot, 0 mA.
      - T7 and T8 at 40 um / 4 um in four fingers (W/L = 10), mirror ratio
-       B = 2. The gain at the top of the gate window at fast_hot is still
-       below the plan's 50 dB target (see the design notes), but the
-       load regulation row holds.
+       B = 2. The gain over the gate window has no bench yet and is on
+       the pending list (see the design notes). The load regulation row
+       holds.
      - dcload: load_reg_mv at every corner (row load_regulation).
    * - R7
      - medium

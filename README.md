@@ -54,7 +54,7 @@ The sequencer leaves every block off while EN is low. When EN rises it asserts e
 
 The comparator's inputs are VREF on INP and vpg on INN, so its output (VOUT_LOW) is high while VOUT is below 1.14 V. A disabled ota_p drives its output to VDD, so the comparator reads as "VOUT low" until it is enabled and has settled, and it can never report power-good early.
 
-EN low (or RST_N low) clears every enable and PG at once, without a clock. If BIAS_OK falls while EN is high, the sequencer returns to its bias step. A supply monitor in the reference holds BIAS_OK low while VDD is below about 2 V (1.4 V at fast_hot, 2.2 V at slow_cold), so a dip of VDD clears PG and restarts the sequence. FAULT is raised if BIAS_OK has not come within 40 clocks, or power-good within 100 clocks of en_pass. The pass stage holds its gate at VDD unless EN_PASS, EN_AMP and BIAS_OK are all high, and every ls_up output settles low while VDDL is absent.
+EN low (or RST_N low) clears every enable and PG at once, without a clock. If BIAS_OK falls while EN is high, the sequencer returns to its bias step. A supply monitor in the reference holds BIAS_OK low while VDD is below about 2 V (falling VDD: 1.90 V at tt, 2.19 V at slow_cold, 1.40 V at fast_hot, from a slow ramp of a ptat_ref block transient, schematic), so a dip of VDD clears PG and restarts the sequence. FAULT is raised if BIAS_OK has not come within 40 clocks, or power-good within 100 clocks of en_pass. The pass stage holds its gate at VDD unless EN_PASS, EN_AMP and BIAS_OK are all high, and every ls_up output settles low while VDDL is absent.
 
 | Port | Domain | Direction | Function |
 |---|---|---|---|
