@@ -32,3 +32,11 @@ signoff: build
 
 clean:
 	rm -rf build
+
+.PHONY: crossings slow-ramp
+
+crossings: build
+	tclsh scripts/sweep.tcl --jobs $(JOBS) --doc doc/crossings.rst --title "Corner crossings" sweeps/crossings.jobs
+
+slow-ramp: build
+	tclsh scripts/sweep.tcl --jobs $(JOBS) --doc doc/slow_ramp.rst --title "Slow supply ramp" sweeps/slowramp.jobs

@@ -1,11 +1,14 @@
 dcload: regulated output against load current, analog blocks with enables high
 .include ../spice/ptat_ref.spice
+.include ../spice/vdd_monitor.spice
 .include ../spice/ota_p.spice
 .include ../spice/pass_stage.spice
 .include ../spice/divider.spice
 .include ../spice/arireg.spice
 .param iload=0
-.option method=gear reltol=1e-4
+* 1 TOhm from every node keeps the all-off operating point from going singular
+* in the divider's rhigh units
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * supplies and enables; everything starts off, so the operating point is trivial
 Vdd vdd_source 0 {vdd}
@@ -19,7 +22,7 @@ Rref vref_source vref 1k
 * would pull the output negative, then the load of this run, 0 mA and 5 mA
 Iload vout 0 pwl(0 0 12u 0 13u {iload} 23u {iload} 24u 0 33u 0 34u 5m)
 
-Xdut vdd 0 vref enable enable enable vout vfb vfb bias_ok vout_low arireg_analog
+Xdut vdd 0 vref enable enable enable vout vfb vfb bias_ok vdd_ok vout_low arireg_analog
 
 .control
 set num_threads=1

@@ -1,10 +1,12 @@
 loop: regulation loop gain of the analog blocks, broken at vfb
 .include ../spice/ptat_ref.spice
+.include ../spice/vdd_monitor.spice
 .include ../spice/ota_p.spice
 .include ../spice/pass_stage.spice
 .include ../spice/divider.spice
 .include ../spice/arireg.spice
 .param iload=0
+.csparam iload_target={iload}
 .option method=gear reltol=1e-4 gminsteps=100
 
 * supplies and enables, enables through the level shifters' output resistance
@@ -21,18 +23,28 @@ Iload vout 0 {iload}
 * break between the divider tap (return side) and the amplifier input
 Vprobe loop_x loop_y dc 0 ac 0
 Iprobe 0 loop_y dc 0 ac 0
-Xdut vdd 0 vref enable enable enable vout loop_y loop_x bias_ok vout_low arireg_analog
+Xdut vdd 0 vref enable enable enable vout loop_y loop_x bias_ok vdd_ok vout_low arireg_analog
 
 * starting guess, near the solution at every corner; with it and 100 gmin
 * steps the operating point converges at every corner and load, at some only
 * through ngspice's transient fallback
 .nodeset v(vout)=1.2 v(loop_x)=0.6 v(loop_y)=0.6
-+ v(xdut.xref.pbias)={vdd-0.9} v(xdut.xref.nbias)=0.6 v(xdut.gate)={vdd-0.8}
++ v(xdut.xref.pbias)={vdd-0.9} v(xdut.xref.nbias)=0.6 v(xdut.gate)={vdd - 0.8 - 100 * iload}
 + v(xdut.xref.sense)={vdd-0.1} v(xdut.xref.sense_gate)=0.58
++ v(vdd_ok)={vdd}
 
 .control
 set num_threads=1
+
+* the load's operating point is reached in steps from 0 mA, where it always
+* converges, each step starting from the solution of the one before
+alter Iload dc=0
 op
+foreach share 0.25 0.5 0.75 1
+  let iload_step = iload_target * $share
+  alter Iload dc=$&iload_step
+  op
+end
 echo "vout_dc = $&v(vout)"
 .include measure/loopgain.ctl
 .include measure/margins.ctl

@@ -26,7 +26,7 @@ Xdut vdd vddl 0 vref en clk rst_n vout pg fault arireg
 
 .control
 set num_threads=1
-save v(vout) v(pg) v(fault) i(Vdd)
+save v(vout) v(pg) v(fault) i(Vdd) i(Vddl)
 set tran_max = 10n
 tran 2n $&t_stop 0 $tran_max
 
@@ -65,7 +65,19 @@ let window_wave = -i(Vdd)
 let iq_ua = window_mean * 1e6
 echo "iq_ua = $&iq_ua"
 
+* sequencer and level shifters on the logic supply, clock running
+let window_wave = -i(Vddl)
+.include measure/window.ctl
+let iq_vddl_ua = window_mean * 1e6
+echo "iq_vddl_ua = $&iq_vddl_ua"
+
 meas tran vout_peak_v max v(vout)
 echo "vout_peak_v = $&vout_peak_v"
+
+* a wake-up within the time-outs never raises FAULT
+if vecmax(v(fault)) gt logic_high / 2
+  echo "error: FAULT was raised during the wake-up"
+  quit 1
+end
 .endc
 .end

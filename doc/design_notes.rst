@@ -170,3 +170,123 @@ margin moved from 76.11 deg to 76.09 deg. The order of the
 guesses mattered (another order failed at slow_cold, 5 mA), which shows how
 narrow the margin still is.
 
+Supply monitor
+--------------
+
+The supply monitor (vdd_monitor) replaced the monitor inside ptat_ref, whose
+trip of 1.4 V to 2.2 V lay far below the supply range. Several first cuts
+failed in its own testbench (monitor, schematic) before it met both windows:
+
+- A large second-stage gate (32 um2) on the pair output slowed the
+  comparator, and the 50 mV/us testbench ramp read trips of 2.60 V and
+  2.95 V. A small device with the same W/L fixed it.
+- A string of 96 units of 1 um by 25 um, with 5 fF on every node, settled in
+  microseconds, so the start-up took more than 1 us. Nineteen narrow units of
+  0.5 um by 62.5 um fixed it, because the string's time constant scales with
+  the square of the width at a fixed resistance.
+- With the tail biased from a PMOS diode and an 8.5 MOhm resistor, the bias
+  lagged a 2 V/us supply drop, the comparator froze in the OK state and
+  VDD_OK followed VDD down to 0.5 V. The tail now takes its gate from a node
+  of the string, and the second-stage load has its gate on VSS, so a
+  comparator that loses its current reads "VDD low".
+- An rhigh pull-up on the second-stage output was slowed by its own
+  capacitance and let VDD_OK rise during a fast supply rise from 0.5 V. It
+  was replaced by a stack of long PMOS devices.
+- With the input pair's bulk on its tail, the tail edge at enable kicked the
+  tap and VDD_OK reached 0.15 V at fast_hot. The bulk is now on VDD.
+- An NMOS capacitor from the top of the string to the tap, meant to speed up
+  the response, lifted the tap to 0.86 V at enable and VDD_OK glitched high.
+  It was removed.
+
+The comparator delay is part of the trip that the testbench reads on its
+50 mV/us ramp (about 2.75 V and 2.85 V at tt). On a ramp of 2.5 mV/us the
+trips are 2.767 V and 2.830 V (tt, schematic, hand run).
+
+Reference through a supply dip without its monitor
+--------------------------------------------------
+
+With the monitor gone from ptat_ref, a dip of VDD could again leave BIAS_OK
+high while the reference is starved. A ptat_ref block transient (schematic,
+tt, slow_cold and fast_hot) held VDD at 0.8, 1.0, 1.3 and 1.6 V for 200 us
+with EN following VDD. The loop never stopped (0.09 uA at slow_cold, 0.8 V)
+and the current was back to its nominal value within 40 us of the return at
+every corner and level. BIAS_OK therefore stays truthful enough for the
+sequencer, and VDD_OK now covers the starved range: the pass stage and the
+sequencer both act on VDD_OK, which falls at about 2.75 V.
+
+Load and supply slew
+--------------------
+
+The loop moves the pass gate through the Miller capacitor at about 1 V/us,
+and near 0 mA the pass device is in weak inversion with little gain. Load
+ramps between 0 and 5 mA on the analog blocks (enables high, schematic, hand
+runs) left the 3 % window unless they were slow:
+
+=============  ===============  ===============  ===============
+Ramp time      tt               slow_cold        fast_hot
+=============  ===============  ===============  ===============
+5 us           1.113-1.315 V    1.102-1.330 V    1.122-1.303 V
+20 us          1.158-1.253 V    1.151-1.262 V    1.166-1.246 V
+60 us          1.179-1.227 V    1.174-1.232 V    1.185-1.222 V
+100 us         see loadstep     see loadstep     see loadstep
+=============  ===============  ===============  ===============
+
+The datasheet therefore states 0.05 mA/us (5 mA in 100 us) as the largest
+load slew, and the loadstep testbench holds it at every corner. Supply ramps
+from 3.6 V to 3.0 V and back behaved alike: 0.6 V in 5 us took VOUT to
+1.150 V at slow_cold and 5 mA, in 10 us to 1.175 V. The stated supply slew is
+0.05 V/us, held by the dip testbench.
+
+ngspice stops at clock edges, cures tried
+-----------------------------------------
+
+The repaired sequencer, the supply monitor and the longer supply and load
+sequences made the stops described above more frequent: the first loadstep
+run at tt stopped in five attempts in a row, each at a clock edge (1.55 us
+to 9.5 us). The first 10 us of that run (the wake-up) stop at 4.75 us every
+time with the looser tolerances, which gave a repeatable case for the cures.
+Each line is one run of those 10 us at tt (schematic):
+
+==============================================  =====================
+Options on top of cshunt=5e-15                  Result
+==============================================  =====================
+default tolerances                              ran through, 5.2 min
+reltol=5e-3 vntol=5e-5 abstol=1e-11 rshunt=1e11  stopped at 4.75 us
+the same without rshunt                         stopped at 1.40 us
+the same with cshunt=20e-15                     stopped at 4.75 us
+the same with gear integration                  stopped at 1.55 us
+the same with gmin=1e-10                        ran through, 3.6 min
+the same with gmin=1e-10, 7 ns maximum step     ran through
+the same with gmin=1e-10, 5 ns maximum step     stopped at 8.70 us
+the same with gmin=1e-10 and gear               stopped at 2.45 us
+the same with gmin=1e-9                         ran through
+default tolerances with gmin=1e-10              ran through, 5.0 min
+the same with KLU                               ran through, 7 % faster
+==============================================  =====================
+
+The sequencer alone, clocked for 20 us at fast_hot, ran through with the
+default tolerances, with the looser ones and with trtol=20, but stopped at
+4.05 us with rshunt=1e9, so the analog blocks make the stops more frequent
+without being needed for them. The looser
+tolerances halve the time of a clocked microsecond but make the stops more
+frequent, and gmin=1e-10 takes most of that back. The whole-regulator
+testbenches therefore run with the looser tolerances and gmin=1e-10, and the
+attempts of scripts/tran_bench.tcl vary only the maximum step (gear
+integration stopped in both of its tries and is no longer an attempt). The
+off testbench keeps the default tolerances, because with the looser ones the
+sleep current with the clock running read 1.61 uA instead of 1.77 uA
+(fast_hot, 105 C).
+
+Running time of the whole-regulator testbenches
+-----------------------------------------------
+
+A clocked microsecond of the whole regulator costs 15 to 25 s of one core
+with eight runs sharing the machine, about as much as the sequencer alone
+(22 s at fast_hot), so most of it is spent in the sequencer's 23
+flip-flops.
+Every microsecond with the clock running also risks a stop. The testbenches
+therefore stop the clock (in its low phase) where the sequencer has nothing
+to do, as a core does while it waits for an interrupt: through the slow load
+ramps of loadstep and the in-range supply dip of dip. The ramp testbench was
+folded into dip, whose first wake-up is now the 3 us supply ramp, and the
+off testbench sleeps and wakes one regulator instead of two.

@@ -5,6 +5,7 @@ module sequencer (
   input  logic CLK,
   input  logic RST_N,
   input  logic BIAS_OK,
+  input  logic VDD_OK,
   input  logic VOUT_LOW,
   output logic EN_BIAS,
   output logic EN_AMP,
@@ -16,6 +17,7 @@ module sequencer (
   localparam int BIAS_SETTLE = 12;
   localparam int AMP_SETTLE = 5;
   localparam int PG_FILTER = 4;
+  localparam int PG_DROP = 2;
   localparam int BIAS_TIMEOUT = 40;
   localparam int PG_TIMEOUT = 100;
 
@@ -37,6 +39,17 @@ module sequencer (
   localparam logic [6:0] BIAS_LATE = timer_after(BIAS_TIMEOUT - 1);
   localparam logic [6:0] PG_LATE = timer_after(PG_TIMEOUT - 1);
 
+  // clock gate
+  // No flip-flop toggles while EN is low, so deep sleep draws leakage only
+  // whether or not CLK runs. The kit's cell latches EN while CLK is low.
+  logic gated_clk;
+
+  sg13g2_lgcp_1 clock_gate (
+    .CLK(CLK),
+    .GATE(EN),
+    .GCLK(gated_clk)
+  );
+
   // enable synchroniser
   // EN low or RST_N low clears both stages at once. Every other flop is
   // reset by en_ready, so it is cleared without a clock and released two
@@ -46,7 +59,7 @@ module sequencer (
 
   assign clear_n = EN & RST_N;
 
-  always_ff @(posedge CLK or negedge clear_n) begin
+  always_ff @(posedge gated_clk or negedge clear_n) begin
     if (!clear_n) begin
       en_meta  <= 1'b0;
       en_ready <= 1'b0;
@@ -59,60 +72,78 @@ module sequencer (
   assign EN_BIAS = en_ready;
 
   // input synchronisers
-  logic [1:0] bias_sync, vout_low_sync;
-  logic bias_ready, vout_ok;
+  logic [1:0] bias_sync, supply_sync, vout_low_sync;
+  logic supply_ready, bias_ready, vout_ok;
 
-  always_ff @(posedge CLK or negedge en_ready) begin
+  always_ff @(posedge gated_clk or negedge en_ready) begin
     if (!en_ready) begin
       bias_sync     <= '0;
+      supply_sync   <= '0;
       vout_low_sync <= '0;
     end else begin
       bias_sync     <= {bias_sync[0], BIAS_OK};
+      supply_sync   <= {supply_sync[0], VDD_OK};
       vout_low_sync <= {vout_low_sync[0], VOUT_LOW};
     end
   end
 
-  assign bias_ready = bias_sync[1];
+  assign supply_ready = supply_sync[1];
+  assign bias_ready = bias_sync[1] && supply_ready;
   assign vout_ok = !vout_low_sync[1];
 
   // sequence
-  // The step is held in EN_AMP and EN_PASS. timer counts the clocks since
-  // the step began, count the clocks for which the awaited input has held.
+  // The step is held in EN_AMP, EN_PASS and pg_state. timer counts the clocks
+  // since the step began, count the clocks for which the awaited input has
+  // held: bias and supply before en_amp, VOUT good before PG, VOUT low
+  // while PG is asserted.
   logic [6:0] timer, timer_next;
   logic [3:0] count, count_next;
+  logic pg_state;
   logic amp_next, pass_next, pg_next, fault_next;
   logic holding, restart;
 
-  assign holding = EN_PASS ? vout_ok : bias_ready && !EN_AMP;
-  assign count_next = holding ? count + 1'b1 : '0;
+  assign holding = pg_state ? !vout_ok : EN_PASS ? vout_ok : bias_ready && !EN_AMP;
+  assign count_next = holding && !restart ? count + 1'b1 : '0;
 
   assign amp_next = bias_ready && (EN_AMP || count == BIAS_SETTLE - 1);
   assign pass_next = bias_ready && (EN_PASS || EN_AMP && timer == AMP_DONE);
-  assign pg_next = bias_ready && EN_PASS && (PG || vout_ok && count == PG_FILTER - 1);
+  assign pg_next = bias_ready && EN_PASS
+                   && (pg_state ? !(holding && count == PG_DROP - 1)
+                          : holding && count == PG_FILTER - 1);
 
+  // the bias time-out runs only while the supply is in range, so a slow
+  // supply ramp with EN high raises no fault
   assign fault_next = FAULT
-                      || !EN_AMP && !bias_ready && timer == BIAS_LATE
-                      || EN_PASS && !PG && timer == PG_LATE;
+                      || !EN_AMP && supply_ready && !bias_ready && timer == BIAS_LATE
+                      || EN_PASS && !pg_state && timer == PG_LATE;
 
-  assign restart = amp_next != EN_AMP || pass_next != EN_PASS;
+  assign restart = amp_next != EN_AMP || pass_next != EN_PASS || pg_next != pg_state
+                   || !EN_AMP && !supply_ready;
   assign timer_next = restart ? '0 : timer_step(timer);
 
-  always_ff @(posedge CLK or negedge en_ready) begin
+  always_ff @(posedge gated_clk or negedge en_ready) begin
     if (!en_ready) begin
-      EN_AMP  <= 1'b0;
-      EN_PASS <= 1'b0;
-      PG      <= 1'b0;
-      FAULT   <= 1'b0;
-      timer   <= '0;
-      count   <= '0;
+      EN_AMP   <= 1'b0;
+      EN_PASS  <= 1'b0;
+      pg_state <= 1'b0;
+      FAULT    <= 1'b0;
+      timer    <= '0;
+      count    <= '0;
     end else begin
-      EN_AMP  <= amp_next;
-      EN_PASS <= pass_next;
-      PG      <= pg_next;
-      FAULT   <= fault_next;
-      timer   <= timer_next;
-      count   <= count_next;
+      EN_AMP   <= amp_next;
+      EN_PASS  <= pass_next;
+      pg_state <= pg_next;
+      FAULT    <= fault_next;
+      timer    <= timer_next;
+      count    <= count_next;
     end
   end
+
+  // power-good output
+  // A supply or bias fault cuts the pass device at once through the
+  // interlock, and VOUT can fall below the comparator threshold within
+  // nanoseconds at full load, so power-good drops without waiting for the
+  // synchronisers.
+  assign PG = pg_state && BIAS_OK && VDD_OK;
 
 endmodule

@@ -5,7 +5,10 @@
 # without an error is reported, with the number of attempts. Any other error
 # ends the bench at once.
 #
-# usage: tclsh scripts/tran_bench.tcl DECK ?MAXSTEP[:METHOD] ...?
+# usage: tclsh scripts/tran_bench.tcl ?--options OPTIONS? DECK ?MAXSTEP[:METHOD] ...?
+#
+# --options adds one .option line to every attempt, for example the looser
+# tolerances under which the sequencer's clock edges run twice as fast.
 
 namespace eval tran_bench {
     variable default_steps {10n 10n:gear 7n 7n:gear 5n 5n:gear 3n 3n:gear}
@@ -27,7 +30,7 @@ proc tran_bench::write_file {path text} {
 # the deck with absolute include paths and its maximum step set; the cells
 # come first and the run's header last, so that its parameters win over the
 # deck's defaults as they do for a plain deck
-proc tran_bench::compose {deck_text deck_dir header netlist max_step {method {}}} {
+proc tran_bench::compose {deck_text deck_dir header netlist max_step {method {}} {options {}}} {
     set lines [split [string trimright $deck_text] \n]
     set title [lindex $lines 0]
     if {[string trim $title] eq "" || [string index [string trim $title] 0] eq "."} {
@@ -38,6 +41,12 @@ proc tran_bench::compose {deck_text deck_dir header netlist max_step {method {}}
     }
 
     set out [list $title ".include $netlist"]
+    if {[string trim $options] ne ""} {
+        if {![regexp {^\s*\w+=\S+(\s+\w+=\S+)*\s*$} $options]} {
+            error "options must be name=value words: $options"
+        }
+        lappend out ".option [string trim $options]"
+    }
     set step_lines 0
     foreach line [lrange $lines 1 end-1] {
         if {[regexp -nocase {^(\s*\.include\s+)(\S+)\s*$} $line -> head path]} {
@@ -108,8 +117,16 @@ proc tran_bench::simulate {deck log_path} {
 
 proc tran_bench::main {argv {out stdout}} {
     variable default_steps
+    set options {}
+    if {[lindex $argv 0] eq "--options"} {
+        if {[llength $argv] < 2} {
+            error "--options needs a value"
+        }
+        set options [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
     if {[llength $argv] < 1} {
-        error "usage: tran_bench.tcl DECK ?MAXSTEP\[:METHOD\] ...?"
+        error "usage: tran_bench.tcl ?--options OPTIONS? DECK ?MAXSTEP\[:METHOD\] ...?"
     }
     set deck_path [file normalize [lindex $argv 0]]
     set steps [lrange $argv 1 end]
@@ -132,10 +149,12 @@ proc tran_bench::main {argv {out stdout}} {
         }
         set run [file join $::env(SIGNOFF_DIR) attempt$attempt]
         write_file $run.sp [compose $deck_text [file dirname $deck_path] \
-            $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $max_step $method]
+            $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $max_step $method $options]
+        set begun [clock milliseconds]
         lassign [simulate $run.sp $run.log] status log
+        set seconds [expr {([clock milliseconds] - $begun) / 1000}]
         set verdict [classify $status $log]
-        puts $out "note: attempt $attempt, maximum step $max_step[expr {$method eq "" ? "" : ", $method"}]: $verdict (log in [file tail $run].log)"
+        puts $out "note: attempt $attempt, maximum step $max_step[expr {$method eq "" ? "" : ", $method"}]: $verdict after $seconds s (log in [file tail $run].log)"
         switch -- $verdict {
             ok {
                 foreach line [figures $log] {

@@ -6,7 +6,7 @@ XMIP INB IN VDDL VDDL sg13_hv_pmos w=1u l=0.4u ng=1 $ hv gate takes vdd, 6 uA/um
 XMIN INB IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ loads only the output inverter
 
 * out low without vdd
-* conducts only while vdd is below about vddl + 0.6 v, so out stays low even if in floats then.
+* conducts only while vdd is below vddl - abs(vtp), about 0.6 v, so out stays low even if in floats then.
 XMF INB VDD VDDL VDDL sg13_hv_pmos w=0.3u l=0.4u ng=1 $ small, it only has to beat leakage
 
 * output inverter

@@ -1,15 +1,17 @@
-.subckt pass_stage VDD VSS EN_PASS EN_AMP BIAS_OK GATE VOUT
+.subckt pass_stage VDD VSS EN_PASS EN_AMP BIAS_OK VDD_OK GATE VOUT
 
 * pass device
 XMP VOUT GATE VDD VDD sg13_hv_pmos w=400u l=0.45u ng=40 ; 5 ma at vsg 1.28 v (ss, -20 c), gate window vdd-1.3 to vdd-0.42
 
-* interlock: release only when en_pass, en_amp and bias_ok are all high
-XNA1 hold EN_PASS n1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; stack of three
+* interlock: release only when en_pass, en_amp, bias_ok and vdd_ok are all high
+XNA1 hold EN_PASS n1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; stack of four
 XNA2 n1 EN_AMP n2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XNA3 n2 BIAS_OK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XNA3 n2 BIAS_OK n3 VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XNA4 n3 VDD_OK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPA1 hold EN_PASS VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1
 XPA2 hold EN_AMP VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1
 XPA3 hold BIAS_OK VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1
+XPA4 hold VDD_OK VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1
 XNI release hold VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XPI release hold VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 

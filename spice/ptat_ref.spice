@@ -66,20 +66,6 @@ xss sense en_n VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ; same, bias_ok low within 
 * raises bias_ok before the replica conducts and the loop stays off
 xcs sense VSS cap_cmim w=12.5u l=12.5u
 
-* supply monitor: the reference stops at a low vdd, but the sense node would
-* keep its charge and bias_ok with it, so below about 2 v the monitor
-* discharges sense and the start-up kick is armed again for the return of vdd
-xrm1 VDD monitor_1 VSS rhigh w=0.5u l=101u b=0 ; six equal 275 kohm units, 2 ua at 3.3 v
-xrm2 monitor_1 monitor_2 VSS rhigh w=0.5u l=101u b=0
-xrm3 monitor_2 monitor_3 VSS rhigh w=0.5u l=101u b=0
-xrm4 monitor_3 monitor_tap VSS rhigh w=0.5u l=101u b=0
-xrm5 monitor_tap monitor_5 VSS rhigh w=0.5u l=101u b=0 ; tap at 1/3 of vdd
-xrm6 monitor_5 monitor_off VSS rhigh w=0.5u l=101u b=0
-xmsw monitor_off EN VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ; no divider current in power-down
-xmsn vdd_low monitor_tap VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; trips near 3 vth
-xmsp vdd_low en_n VDD VDD sg13_hv_pmos w=0.3u l=20u ng=1 ; weak pull-up, on only while enabled
-xmsr sense vdd_low VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ; resets the detector while vdd is low
-
 * schmitt trigger
 xst1 schmitt_p sense VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 ; logic only
 xst2 ok_n sense schmitt_p VDD sg13_hv_pmos w=1u l=0.5u ng=1
@@ -98,6 +84,4 @@ xcnb nbias VSS cparasitic c=10f
 xcsg sense_gate VSS cparasitic c=5f
 xcsn sense VSS cparasitic c=5f
 xcok ok_n VSS cparasitic c=5f
-xcvl vdd_low VSS cparasitic c=5f
-xcmt monitor_tap VSS cparasitic c=5f
 .ends

@@ -15,6 +15,11 @@ proc composed {{step 4n}} {
 
 # runs main in a scratch folder with the fake simulator, returns its exit code and output
 proc run_main {args} {
+    run_main_with {} {*}$args
+}
+
+# the same, with words given before the deck
+proc run_main_with {before args} {
     set dir [makeDirectory run[incr ::run_count]]
     set saved [array get ::env]
     set ::env(SIGNOFF_DIR) $dir
@@ -22,10 +27,11 @@ proc run_main {args} {
     set ::env(SIGNOFF_NETLIST) /run/cells.spice
     set ::env(TRAN_BENCH_SIMULATOR) [list [info nameofexecutable] [file join $::cases fake_ngspice.tcl]]
     set channel [open [file join $dir out.txt] w]
-    set code [catch {tran_bench::main [list [file join $::cases rc.sp] {*}$args] $channel} result]
+    set code [catch {tran_bench::main [list {*}$before [file join $::cases rc.sp] {*}$args] $channel} result]
     close $channel
     array unset ::env
     array set ::env $saved
+    set ::last_run $dir
     set text [tran_bench::read_file [file join $dir out.txt]]
     if {$code} {
         return [list error $result]
@@ -79,6 +85,27 @@ test compose-method {an attempt with gear sets the method after the step} -body 
 test compose-no-method {an attempt without a method leaves the deck's} -body {
     lsearch -all -inline -glob [composed] {option method*}
 } -result {}
+
+test compose-extra-options {options given to the bench follow the netlist} -body {
+    set lines [split [string trimright [tran_bench::compose [deck] $cases h /run/cells.spice 5n {} "reltol=5e-3  rshunt=1e11"]] \n]
+    lrange $lines 1 2
+} -result {{.include /run/cells.spice} {.option reltol=5e-3  rshunt=1e11}}
+
+test compose-garbled-options {options that are not name=value words are refused} -body {
+    tran_bench::compose [deck] $cases h n 5n {} "reltol 5e-3"
+} -returnCodes error -result {options must be name=value words: reltol 5e-3}
+
+test main-options {every attempt carries the options} -body {
+    lassign [run_main_with {--options vntol=5e-5} 10n 4n] code text
+    set first [tran_bench::read_file [file join $::last_run attempt1.sp]]
+    set second [tran_bench::read_file [file join $::last_run attempt2.sp]]
+    list $code [regexp -line {^\.option vntol=5e-5$} $first] [regexp -line {^\.option vntol=5e-5$} $second]
+} -result {0 1 1}
+
+test main-options-missing {--options without a value is refused} -body {
+    set code [catch {tran_bench::main {--options}} result]
+    list $code $result
+} -result {1 {--options needs a value}}
 
 test main-method {the method of an attempt is reported with it} -body {
     lassign [run_main 10n 4n:gear] code text

@@ -1,0 +1,107 @@
+monitor: supply monitor from enable, slow trips, fast edges and a dip to 0.5 V with enable following the supply
+.param t_enable=1u t_ramp=3u v_top=3.0 v_low=2.5 v_high=3.1 v_step=2.55 v_dip=0.5 slow=0.05 fast=2
+.param t_top={t_ramp + max(vdd - v_top, 0.002) / fast * 1u}
+.param t_low={t_top + (v_top - v_low) / slow * 1u}
+.param t_high={t_low + (v_high - v_low) / slow * 1u}
+.param t_back={t_high + max(abs(vdd - v_high), 0.002) / fast * 1u}
+.param t_edge={t_back + 1u}
+.param t_step={t_edge + (vdd - v_step) / fast * 1u}
+.param t_dip={t_step + 1.5u}
+.param t_dip_low={t_dip + (v_step - v_dip) / fast * 1u}
+.param t_dip_end={t_dip_low + 1u}
+.param t_dip_high={t_dip_end + (vdd - v_dip) / fast * 1u}
+.param t_stop={t_dip_high + 2u}
+.csparam t_enable={t_enable} t_ramp={t_ramp} t_top={t_top} t_low={t_low} t_high={t_high}
+.csparam t_edge={t_edge} t_dip_end={t_dip_end} t_stop={t_stop} supply={vdd}
+
+* supply with slow ramps at 50 mV/us for the trips, then 2 V/us edges
+Vdd vdd_source 0 pwl(0 {vdd} {t_ramp} {vdd} {t_top} {v_top} {t_low} {v_low} {t_high} {v_high} {t_back} {vdd}
++ {t_edge} {vdd} {t_step} {v_step} {t_dip} {v_step} {t_dip_low} {v_dip} {t_dip_end} {v_dip} {t_dip_high} {vdd})
+Rdd vdd_source vdd 10
+
+* enable low for the first microsecond, then a copy of the supply
+Ven_step en_step 0 pwl(0 0 {t_enable} 0 {t_enable + 3n} 1)
+Ben en_source 0 v = v(en_step) * v(vdd_source)
+Ren en_source en 100
+
+Vref vref_source 0 0.6
+Rref vref_source vref 1k
+
+Xdut vdd 0 en vref vdd_ok vdd_monitor
+Xload vdd_ok 0 cparasitic c=5f
+
+.control
+set num_threads=1
+save v(vdd) v(en) v(vdd_ok) i(Vdd)
+tran 1n $&t_stop 0 5n
+
+let ok_margin = v(vdd_ok) - v(vdd) / 2
+
+* start-up from the enable edge
+unlet enable_time ok_time
+let enable_level = supply / 2
+meas tran enable_time when v(en)=$&enable_level rise=1
+meas tran ok_time when ok_margin=0 rise=1 from=$&t_enable to=$&t_ramp
+set require_vector = enable_time
+.include measure/require.ctl
+set require_vector = ok_time
+.include measure/require.ctl
+let start_us = (ok_time - enable_time) * 1e6
+echo "start_us = $&start_us"
+
+* supply current in the last half microsecond before the ramps
+unlet iq_mean
+let iq_from = t_ramp - 0.5u
+meas tran iq_mean avg i(Vdd) from=$&iq_from to=$&t_ramp
+set require_vector = iq_mean
+.include measure/require.ctl
+let iq_ua = -iq_mean * 1e6
+echo "iq_ua = $&iq_ua"
+
+* trips on the slow ramps
+unlet fall_found rise_found
+meas tran fall_found find v(vdd) when ok_margin=0 fall=1 from=$&t_top to=$&t_low
+meas tran rise_found find v(vdd) when ok_margin=0 rise=1 from=$&t_low to=$&t_high
+set require_vector = fall_found
+.include measure/require.ctl
+set require_vector = rise_found
+.include measure/require.ctl
+let vdd_fall_v = fall_found
+let vdd_rise_v = rise_found
+echo "vdd_fall_v = $&vdd_fall_v"
+echo "vdd_rise_v = $&vdd_rise_v"
+
+* delay on the fast edges, from the supply passing the slow trip to vdd_ok at half supply
+unlet edge_fall_time ok_fall_time edge_rise_time ok_rise_time
+meas tran edge_fall_time when v(vdd)=$&vdd_fall_v fall=1 from=$&t_edge
+meas tran ok_fall_time when ok_margin=0 fall=1 from=$&t_edge
+meas tran edge_rise_time when v(vdd)=$&vdd_rise_v rise=1 from=$&t_dip_end
+meas tran ok_rise_time when ok_margin=0 rise=1 from=$&t_dip_end
+set require_vector = edge_fall_time
+.include measure/require.ctl
+set require_vector = ok_fall_time
+.include measure/require.ctl
+set require_vector = edge_rise_time
+.include measure/require.ctl
+set require_vector = ok_rise_time
+.include measure/require.ctl
+let fall_delay_ns = (ok_fall_time - edge_fall_time) * 1e9
+let rise_delay_ns = (ok_rise_time - edge_rise_time) * 1e9
+echo "fall_delay_ns = $&fall_delay_ns"
+echo "rise_delay_ns = $&rise_delay_ns"
+
+* vdd_ok while disabled or below 2.5 V
+let unsafe = ((time lt t_enable) + (v(vdd) lt 2.5)) gt 0
+let ok_low_max_v = vecmax(unsafe * v(vdd_ok))
+echo "ok_low_max_v = $&ok_low_max_v"
+
+* leakage while disabled
+unlet ioff_mean
+let ioff_from = t_enable - 0.5u
+meas tran ioff_mean avg i(Vdd) from=$&ioff_from to=$&t_enable
+set require_vector = ioff_mean
+.include measure/require.ctl
+let ioff_ua = -ioff_mean * 1e6
+echo "ioff_ua = $&ioff_ua"
+.endc
+.end
