@@ -17,11 +17,11 @@ divider-check: scripts/divider.tcl spice/divider.spice
 
 # whole regulator at the typical corner, 0 and 5 mA
 typical: build
-	$(SIGNOFF) sim signoff/arireg.toml top --corner tt --at iload=0,0.005 -j $(JOBS)
+	$(SIGNOFF) sim signoff/arireg.toml top --corner tt -j $(JOBS)
 
 test: build tcl-tests signoff
 
-tcl-tests:
+tcl-tests: build
 	tclsh tests/all.tcl
 
 signoff: build

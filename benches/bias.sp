@@ -5,7 +5,7 @@ bias: ptat_ref start-up from enable, from a 1 ms supply ramp and after a 100 ns 
 .param t_ramp_end={t_ramp_top + max(vdd - 3.0, 0.001) * t_ramp / 3.0}
 .param t_stop={t_ramp_end + 50u}
 .csparam t_enable={t_enable} t_pulse={t_pulse} t_ramp_top={t_ramp_top} t_stop={t_stop}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-13
 
 * enable rising with the supply steady
 Vdd_enable vdd_enable_source 0 {vdd}

@@ -27,7 +27,7 @@ Xdut vdd 0 vref enable enable enable vout vfb vfb bias_ok vdd_ok vout_low arireg
 
 .control
 set num_threads=1
-save v(vout) v(vout_low) v(vdd)
+save v(vout) v(vout_low) v(vdd) v(vdd_ok) v(bias_ok)
 tran 10n $&t_stop 0 50n
 
 let in_ramps = time ge t_up
@@ -40,5 +40,22 @@ echo "vout_ramp_max_v = $&vout_ramp_max_v"
 * holds while it stays low
 let vout_low_share = vecmax(in_ramps * v(vout_low) / v(vdd))
 echo "vout_low_share = $&vout_low_share"
+
+* These testbenches leave out the sequencer, which keeps every enable high
+* while BIAS_OK and VDD_OK hold, and power-good while the comparator reads
+* VOUT good. A run in which any of them changes does not stand for the
+* whole regulator.
+if vecmin(in_ramps * v(bias_ok) / v(vdd) + (1 - in_ramps)) lt 0.5
+  echo "error: BIAS_OK fell"
+  quit 1
+end
+if vecmin(in_ramps * v(vdd_ok) / v(vdd) + (1 - in_ramps)) lt 0.5
+  echo "error: VDD_OK fell"
+  quit 1
+end
+if vecmax(in_ramps * v(vout_low) / v(vdd)) gt 0.5
+  echo "error: the comparator read VOUT low"
+  quit 1
+end
 .endc
 .end

@@ -24,9 +24,11 @@ Xdut vdd vddl 0 vref en clk rst_n vout pg fault arireg
 
 .control
 set num_threads=1
-save v(vout) v(pg) v(fault)
+save v(vout) v(pg) v(fault) v(xdut.en_bias_l) v(xdut.en_amp_l) v(xdut.en_pass_l)
 set tran_max = 10n
 tran 2n $&t_stop 0 $tran_max
+
+.include measure/sequence.ctl
 
 * the steps mean nothing unless power-good came before them
 let rise_wave = v(pg)

@@ -6,7 +6,6 @@ loop: regulation loop gain of the analog blocks, broken at vfb
 .include ../spice/divider.spice
 .include ../spice/arireg.spice
 .param iload=0
-.csparam iload_target={iload}
 .option method=gear reltol=1e-4 gminsteps=100
 
 * supplies and enables, enables through the level shifters' output resistance
@@ -18,7 +17,11 @@ Vref vref_source 0 0.6
 Rref vref_source vref 1k
 
 * load, the only ideal element
-Iload vout 0 {iload}
+* the load current is ideal above 1.0 V and folds back to a resistor below it:
+* the operating-point search ramps the supply from zero, and an ideal 5 mA
+* sink then pulls vout far below ground; at the regulated 1.2 V the sink is
+* ideal and its small-signal conductance is zero
+Bload vout 0 i={iload} * min(1, max(0, v(vout)))
 
 * break between the divider tap (return side) and the amplifier input
 Vprobe loop_x loop_y dc 0 ac 0
@@ -36,15 +39,7 @@ Xdut vdd 0 vref enable enable enable vout loop_y loop_x bias_ok vdd_ok vout_low 
 .control
 set num_threads=1
 
-* the load's operating point is reached in steps from 0 mA, where it always
-* converges, each step starting from the solution of the one before
-alter Iload dc=0
 op
-foreach share 0.25 0.5 0.75 1
-  let iload_step = iload_target * $share
-  alter Iload dc=$&iload_step
-  op
-end
 echo "vout_dc = $&v(vout)"
 .include measure/loopgain.ctl
 .include measure/margins.ctl

@@ -6,7 +6,6 @@ psrr: supply rejection at 100 kHz, analog blocks with enables high
 .include ../spice/divider.spice
 .include ../spice/arireg.spice
 .param iload=0
-.csparam iload_target={iload}
 .option method=gear reltol=1e-4 gminsteps=100
 
 * supply with the ripple, enables from the same supply
@@ -17,7 +16,11 @@ Vref vref_source 0 0.6
 Rref vref_source vref 1k
 
 * load sink, the only ideal element
-Iload vout 0 {iload}
+* the load current is ideal above 1.0 V and folds back to a resistor below it:
+* the operating-point search ramps the supply from zero, and an ideal 5 mA
+* sink then pulls vout far below ground; at the regulated 1.2 V the sink is
+* ideal and its small-signal conductance is zero
+Bload vout 0 i={iload} * min(1, max(0, v(vout)))
 
 Xdut vdd 0 vref enable enable enable vout vfb vfb bias_ok vdd_ok vout_low arireg_analog
 
@@ -32,15 +35,7 @@ Xdut vdd 0 vref enable enable enable vout vfb vfb bias_ok vdd_ok vout_low arireg
 .control
 set num_threads=1
 
-* the load's operating point is reached in steps from 0 mA, where it always
-* converges, each step starting from the solution of the one before
-alter Iload dc=0
 op
-foreach share 0.25 0.5 0.75 1
-  let iload_step = iload_target * $share
-  alter Iload dc=$&iload_step
-  op
-end
 echo "vout_dc = $&v(vout)"
 ac dec 20 1k 10meg
 let psrr_curve = -db(v(vout) / v(vdd_source))

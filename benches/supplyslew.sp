@@ -34,7 +34,7 @@ Xdut vdd 0 vref enable enable enable vout vfb vfb bias_ok vdd_ok vout_low arireg
 
 .control
 set num_threads=1
-save v(vout) v(vout_low) v(vdd) v(vdd_ok)
+save v(vout) v(vout_low) v(vdd) v(vdd_ok) v(bias_ok)
 tran 10n $&t_stop 0 50n
 
 let in_dip = time ge t_start
@@ -48,5 +48,22 @@ let vdd_ok_share = vecmin(in_dip * v(vdd_ok) / v(vdd) + (1 - in_dip))
 let vout_low_share = vecmax(in_dip * v(vout_low) / v(vdd))
 echo "vdd_ok_share = $&vdd_ok_share"
 echo "vout_low_share = $&vout_low_share"
+
+* These testbenches leave out the sequencer, which keeps every enable high
+* while BIAS_OK and VDD_OK hold, and power-good while the comparator reads
+* VOUT good. A run in which any of them changes does not stand for the
+* whole regulator.
+if vecmin(in_dip * v(bias_ok) / v(vdd) + (1 - in_dip)) lt 0.5
+  echo "error: BIAS_OK fell"
+  quit 1
+end
+if vecmin(in_dip * v(vdd_ok) / v(vdd) + (1 - in_dip)) lt 0.5
+  echo "error: VDD_OK fell"
+  quit 1
+end
+if vecmax(in_dip * v(vout_low) / v(vdd)) gt 0.5
+  echo "error: the comparator read VOUT low"
+  quit 1
+end
 .endc
 .end

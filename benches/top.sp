@@ -1,7 +1,7 @@
 top: whole regulator with its sequencer, from enable to power-good and settled
 .include ../spice/arireg.spice
 .param iload=0
-.param t_enable=1u t_stop=15u t_window=5u
+.param t_enable=1u t_stop=14u t_window=3u
 .csparam t_enable={t_enable} t_stop={t_stop} t_window={t_window} logic_high={vddl}
 
 * supplies
@@ -26,7 +26,7 @@ Xdut vdd vddl 0 vref en clk rst_n vout pg fault arireg
 
 .control
 set num_threads=1
-save v(vout) v(pg) v(fault) i(Vdd) i(Vddl)
+save v(vout) v(pg) v(fault) i(Vdd) i(Vddl) v(xdut.en_bias_l) v(xdut.en_amp_l) v(xdut.en_pass_l)
 set tran_max = 10n
 tran 2n $&t_stop 0 $tran_max
 
@@ -79,5 +79,6 @@ if vecmax(v(fault)) gt logic_high / 2
   echo "error: FAULT was raised during the wake-up"
   quit 1
 end
+.include measure/sequence.ctl
 .endc
 .end

@@ -170,6 +170,20 @@ margin moved from 76.11 deg to 76.09 deg. The order of the
 guesses mattered (another order failed at slow_cold, 5 mA), which shows how
 narrow the margin still is.
 
+With the supply monitor added, the operating point at 5 mA failed again in
+loop at tt, slow_cold and fast_hot and in psrr at slow_cold and fast_hot
+(gmin and source stepping fail, then the transient fallback stops with
+"timestep too small"). Reaching 5 mA in steps from 0 mA, one op per step,
+did not help: the log shows that every op starts its search again from zero
+rather than from the solution before it. The cause is the fallback itself:
+it ramps the supplies from zero, and an ideal 5 mA sink then pulls VOUT far
+below ground. The load of loop and psrr is now ideal above 1.0 V and folds
+back to a resistor below it (a B source of iload x min(1, max(0, vout))).
+At the regulated 1.2 V it is the same ideal sink with zero small-signal
+conductance. Both benches then converged at every corner and load, and the
+twelve runs took 11 s instead of 2 min (loop, psrr; tt, slow_cold,
+fast_hot; schematic).
+
 Supply monitor
 --------------
 
@@ -232,10 +246,33 @@ Ramp time      tt               slow_cold        fast_hot
 =============  ===============  ===============  ===============
 
 The datasheet therefore states 0.05 mA/us (5 mA in 100 us) as the largest
-load slew, and the loadstep testbench holds it at every corner. Supply ramps
+load slew, and the loadslew testbench holds it at every corner. Supply ramps
 from 3.6 V to 3.0 V and back behaved alike: 0.6 V in 5 us took VOUT to
 1.150 V at slow_cold and 5 mA, in 10 us to 1.175 V. The stated supply slew is
-0.05 V/us, held by the dip testbench.
+0.05 V/us, held by the supplyslew testbench at 0 and 5 mA.
+
+Power-good during a fast supply fall
+------------------------------------
+
+The first dip runs took VDD from 3.3 V to 1.0 V and to 2.64 V with 1 us
+edges. Power-good stayed asserted while VOUT was below 1.14 V: the lowest
+VOUT with PG high was 1.089 V in the dip to 1.0 V and 0.990 V in the dip to
+2.64 V (dip and ramp, tt, schematic). The error amplifier moves the pass gate
+at about 0.5 V/us, so a faster fall of VDD closes the pass device, and at
+0 mA VOUT then sinks at the bleed rate (30 uA into 100 pF, 0.3 V/us). In the
+dip to 1.0 V (2.3 V/us) VOUT crossed 1.14 V at VDD = 2.77 V, before VDD
+reached the monitor's trip, so no monitor inside the window could have
+cleared PG in time. In the dip to 2.64 V (0.66 V/us) VOUT crossed 1.14 V at
+3.10 V. Power-good then fell only after the two comparator samples (about
+0.5 us) or at the monitor's trip.
+
+PG already falls without a clock when VDD_OK falls, and in the dip to 1.0 V
+it fell 0.15 us after VOUT crossed 1.14 V, but a faster monitor could not
+remove that interval. The fall that keeps PG truthful is set by
+the amplifier's slew, so the datasheet states a VDD fall of at most 0.2 V/us
+down to the monitor's trip. The ramp and dip testbenches now fall at that
+slew to 2.64 V and faster below it, where PG is already low, and return in
+1 us as before.
 
 ngspice stops at clock edges, cures tried
 -----------------------------------------
@@ -247,35 +284,63 @@ to 9.5 us). The first 10 us of that run (the wake-up) stop at 4.75 us every
 time with the looser tolerances, which gave a repeatable case for the cures.
 Each line is one run of those 10 us at tt (schematic):
 
-==============================================  =====================
-Options on top of cshunt=5e-15                  Result
-==============================================  =====================
-default tolerances                              ran through, 5.2 min
+===============================================  =====================
+Options on top of cshunt=5e-15                   Result
+===============================================  =====================
+default tolerances                               ran through, 5.2 min
 reltol=5e-3 vntol=5e-5 abstol=1e-11 rshunt=1e11  stopped at 4.75 us
-the same without rshunt                         stopped at 1.40 us
-the same with cshunt=20e-15                     stopped at 4.75 us
-the same with gear integration                  stopped at 1.55 us
-the same with gmin=1e-10                        ran through, 3.6 min
-the same with gmin=1e-10, 7 ns maximum step     ran through
-the same with gmin=1e-10, 5 ns maximum step     stopped at 8.70 us
-the same with gmin=1e-10 and gear               stopped at 2.45 us
-the same with gmin=1e-9                         ran through
-default tolerances with gmin=1e-10              ran through, 5.0 min
-the same with KLU                               ran through, 7 % faster
-==============================================  =====================
+the same without rshunt                          stopped at 1.40 us
+the same with cshunt=20e-15                      stopped at 4.75 us
+the same with gear integration                   stopped at 1.55 us
+the same with gmin=1e-10                         ran through, 3.6 min
+the same with gmin=1e-10, 7 ns maximum step      ran through
+the same with gmin=1e-10, 5 ns maximum step      stopped at 8.70 us
+the same with gmin=1e-10 and gear                stopped at 2.45 us
+the same with gmin=1e-9                          ran through
+default tolerances with gmin=1e-10               ran through, 5.0 min
+the same with KLU                                ran through, 7 % faster
+===============================================  =====================
 
 The sequencer alone, clocked for 20 us at fast_hot, ran through with the
 default tolerances, with the looser ones and with trtol=20, but stopped at
 4.05 us with rshunt=1e9, so the analog blocks make the stops more frequent
-without being needed for them. The looser
-tolerances halve the time of a clocked microsecond but make the stops more
-frequent, and gmin=1e-10 takes most of that back. The whole-regulator
-testbenches therefore run with the looser tolerances and gmin=1e-10, and the
-attempts of scripts/tran_bench.tcl vary only the maximum step (gear
-integration stopped in both of its tries and is no longer an attempt). The
-off testbench keeps the default tolerances, because with the looser ones the
-sleep current with the clock running read 1.61 uA instead of 1.77 uA
-(fast_hot, 105 C).
+without being needed for them.
+
+The table above came from one case at tt, and the looser tolerances with
+gmin=1e-10 then went into every whole-regulator testbench. At slow_cold they
+failed: top at 5 mA stopped in all five attempts (maximum step 10 ns to
+2 ns), each at a rising clock edge between 1.4 us and 12.5 us, the dip and
+ramp testbenches stopped in two attempts each, and the node named in the
+message was the clock or the inverted power-good register. The stops were
+repeatable, so each cure was tried on the same decks (slow_cold, schematic):
+
+===========================================  ======================================
+Change to the failing decks                  Result
+===========================================  ======================================
+itl4=100 on top of the looser tolerances     top and dip stopped at the same times,
+                                             6.05 us and 2.45 us
+smooth clock, looser tolerances              top stopped at 1.12 us, dip at 1.02 us
+default tolerances with gmin=1e-10           top and dip ran through
+===========================================  ======================================
+
+The smooth clock was a behavioural source (tanh of a sine) with no
+breakpoints, which rules out the breakpoint handling of the pulse source.
+
+The whole-regulator testbenches therefore run with the default tolerances
+and gmin=1e-10, and the attempts of scripts/tran_bench.tcl vary the maximum
+step. The off testbench runs with the default tolerances alone, which it
+has done from the start.
+
+Reference testbench stop at a crossing
+--------------------------------------
+
+At the crossing of ff, -20 C and 3.6 V the bias testbench stopped at 40 us
+("timestep too small" at the supply of the 100 ns enable pulse case). With
+gmin=1e-10 it stopped at the same time, and with trapezoidal integration it
+ran through but read start times of 8.03 us and 250.6 us, which the other
+cases of the same deck do not support. With abstol=1e-13 added to gear
+integration it ran through and read 0.245 us. At the corners of the
+specification the worst start-up is still 0.336 us (slow_cold, schematic).
 
 Running time of the whole-regulator testbenches
 -----------------------------------------------

@@ -123,3 +123,192 @@ whose bench is not built yet, stands on the pending list of signoff.
        sequencer input is VOUT_LOW.
      - top: vout_pg_min_v of at least 1.14 V at every corner, 0 and 5 mA
        (row pg_after_vout, the project's own).
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed once it ran at every corner on the schematic.
+Its findings R12 to R18 changed the plan: a supply monitor of its own, a
+gated sequencer clock, power-good that falls, load and supply transients
+with stated slews, and a shorter CI run. Figures are from the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R12
+     - high
+     - A VDD dip above the old monitor's trip (1.4 V to 2.2 V) left BIAS_OK
+       high, and VOUT peaked at 1.71 V on the return.
+     - vdd_monitor: an rhigh tap of VDD against VREF with hysteresis, on
+       only with en_bias, fails safe without bias. VDD_OK is the fourth
+       input of the pass-stage interlock and reaches the sequencer through
+       a third ls_down. The monitor inside ptat_ref is removed.
+     - monitor: vdd_fall_v and vdd_rise_v with 30 mismatch samples at every
+       corner (rows monitor_fall and monitor_rise), ok_low_max_v (row
+       monitor_safe), start_us (row monitor_start). dip: VDD falling at
+       0.05 V/us to 2.64 V, 2 us there, then to 1.0 V for 2 us (rows
+       trip_peak, dip_peak, pg_after_vout_dip). supplyslew: 3.6 V to 3.0 V
+       and back at 0.05 V/us, 0 and 5 mA (rows range_low, range_high).
+       FIGURES_R12
+   * - R13
+     - high
+     - The sequencer drew 12.7 uA from VDDL in deep sleep with CLK running.
+     - The sequencer's clock passes through the kit's clock-gate cell
+       (sg13g2_lgcp_1) with EN as its gate.
+     - off: sleep with a free-running 10 MHz clock, ioff_ua at 105 C (row
+       power_down). FIGURES_R13
+   * - R14
+     - high
+     - Power-good never fell, also with VOUT at 0.79 V after a load step.
+     - PG clears after VOUT_LOW on two consecutive synchronised clocks, and
+       at once when BIAS_OK or VDD_OK falls.
+     - loadstep: pg_late_us, the time PG stays high with VOUT below
+       1.14 V after a 0 to 5 mA step in 100 ns (row pg_drop, at most
+       1.0 us). tests/sequencer.test: PG and the return to the bias step
+       after a 40 ns fall of VDD_OK (Icarus, RTL and netlist).
+       FIGURES_R14
+   * - R15
+     - high
+     - A 0 to 5 mA step in 100 ns took VOUT to 0.79 V, and the release to
+       1.66 V.
+     - The datasheet states 0.05 mA/us (5 mA in 100 us) as the largest
+       load slew. The 100 ns step is printed, not judged. A transient clamp
+       is not part of this design.
+     - loadslew: 0 to 5 mA and back at 0.05 mA/us (rows load_ramp_low,
+       load_ramp_high). loadstep: vout_step_min_v and vout_step_max_v.
+       FIGURES_R15
+   * - R16
+     - medium
+     - FAULT was raised on a 1 ms supply ramp with EN high, and stayed.
+     - The bias time-out counts only while VDD_OK is high. EN low clears
+       FAULT.
+     - tests/sequencer.test, case 9: VDD_OK low for 50 us with EN high, no
+       FAULT (Icarus). make slow-ramp: the whole regulator on the 1 ms
+       ramp, recorded in the slow-ramp page. FIGURES_R16
+   * - R17
+     - medium
+     - The CI run took 38 minutes and 180 CPU-minutes, most of it in
+       transients that stopped and were run again.
+     - Default tolerances with gmin=1e-10 in the whole-regulator
+       testbenches (the looser ones stopped and corrupted the sequencer),
+       slow ramps on the analog blocks alone, shorter transients, and .ci/run
+       prints its wall and CPU time.
+     - .ci/run: the time line; tran_attempts of every transient.
+       FIGURES_R17
+   * - R18
+     - low
+     - The ls_down comment on XMF named the wrong condition.
+     - Comment corrected.
+     - none
+
+Review of the repairs
+---------------------
+
+The repairs were reviewed before the core is drawn on them. The review read
+the changed netlists, RTL and testbenches and ran its own decks: whole-
+regulator transients, analog-block transients and an Icarus testbench of the
+sequencer (RTL and synthesised netlist). Those decks are not part of the
+project. Where a finding is fixed, the test named here is the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - A fall of VDD_OK shorter than a clock period (VDD to 2.4 V for
+       50 ns, tt, 5 mA) dropped PG through the gate on BIAS_OK and VDD_OK
+       but was missed by the synchronisers, so PG rose again with VOUT at
+       0.18 V and stayed high with VOUT below 1.14 V for 422 ns.
+     - BIAS_OK and VDD_OK clear their synchronisers as they fall, and PG is
+       gated by the synchronised flags, so any fall sends the sequence back
+       to its bias step and PG returns only through its 4-clock filter.
+     - tests/sequencer.test, case 2 (a 40 ns fall of VDD_OK): PG low and the
+       sequence back at its bias step, RTL and netlist. The previous RTL
+       fails three checks of this case. FIGURES_F1
+   * - F2
+     - high
+     - With the looser tolerances (reltol=5e-3 and others) four flip-flops
+       switched in one 0.55 ns time step at a clock edge (fast_hot, 5 mA),
+       a wait was skipped and EN_PASS never came, without any error.
+     - Default tolerances with gmin=1e-10 in every testbench that clocks the
+       sequencer, and a check of the step spacing in each of them.
+     - measure/sequence.ctl in top, ramp, dip and loadstep: EN_AMP at least
+       14 clocks after EN_BIAS, EN_PASS 500 ns after EN_AMP within 2 ns,
+       printed as sequence_amp_clocks and sequence_pass_ns.
+   * - F3
+     - medium
+     - A dip to 2.80 V, just above the monitor's trip, with 1 us edges took
+       VOUT from 1.025 V to 1.350 V with PG high (tt, 0 mA). With 0.2 V/us
+       edges VOUT stayed between 1.122 V and 1.273 V at every corner, still
+       below 1.14 V.
+     - The datasheet states 0.05 V/us as the largest VDD slew above the
+       monitor's trip. The dip testbench falls at that slew.
+     - dip (rows trip_peak, dip_peak, pg_after_vout_dip), supplyslew (rows
+       range_low, range_high).
+   * - F4
+     - medium
+     - Supply glitches with 10 ns edges get past the monitor: at fast_hot,
+       5 mA, 3.6 V to 2.4 V for 30 ns, VDD_OK never fell, VOUT fell to
+       0.31 V and then peaked at 1.43 V (analog blocks). The Miller
+       capacitor holds the pass gate to VOUT, not to VDD.
+     - Not fixed. Such glitches lie outside the stated supply slew, and a
+       gate-to-VDD coupling or a clamp on VOUT is work beyond this design.
+     - Open, on the pending list (supply_glitch).
+   * - F5
+     - medium
+     - The supply testbenches run at 0 mA only. The analog blocks at 5 mA
+       stayed at or below 1.199 V through dips to 0.3 V to 2.64 V at every
+       corner, but the restart of the whole regulator at 5 mA is not run.
+     - Not fixed, for lack of CI time.
+     - Open, on the pending list (supply_dips_5ma).
+   * - F6
+     - low
+     - On a 100 us ramp from 0 V with EN following VDD, VDD_OK is above
+       VDD / 2 between about 0.5 V and 1.0 V (tt), because the tail and the
+       second-stage load are off there. VOUT cannot exceed VDD, and the
+       interlock also needs BIAS_OK.
+     - Not fixed.
+     - Open, on the pending list (monitor_fail_safe).
+   * - F7
+     - low
+     - With VREF at 0 V and EN high the monitor reads the supply as good.
+     - The README states that VREF must be valid before EN rises.
+     - none (a condition of use)
+   * - F8
+     - low
+     - The monitor rows are read on a 50 mV/us ramp. At fast_hot the static
+       falling trip is about 2.78 V, 18 mV above the ramp figure, which
+       puts the +3 sigma falling trip near 2.84 V against the 2.85 V limit.
+     - Not fixed. The rows name their ramp.
+     - Open, on the pending list (monitor_static_trip).
+   * - F9
+     - low
+     - The deep-sleep current with the clock running is 1.77 uA at
+       fast_hot, 105 C (1.75 uA from VDDL), against 2 uA.
+     - None needed. The remaining 0.23 uA is the allowance for layout.
+     - off: ioff_ua and ioff_vddl_ua at 105 C (row power_down).
+   * - F10
+     - low
+     - If power-good is lost and not regained within 100 clocks, FAULT
+       rises and stays until EN falls, while PG may return.
+     - Described in the README (Operation).
+     - tests/sequencer.test, case 4.
+   * - F11
+     - low
+     - The analog-only slew testbenches printed, but did not enforce, that
+       BIAS_OK and VDD_OK stayed high and the comparator read VOUT good.
+     - supplyslew and loadslew fail if any of the three changes after the
+       start.
+     - supplyslew and loadslew at every corner.

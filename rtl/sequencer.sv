@@ -72,19 +72,35 @@ module sequencer (
   assign EN_BIAS = en_ready;
 
   // input synchronisers
+  // BIAS_OK and VDD_OK clear their synchronisers as they fall and are taken
+  // back on the clock, so a fall shorter than a clock period still sends the
+  // sequence back to its bias step.
   logic [1:0] bias_sync, supply_sync, vout_low_sync;
+  logic bias_clear_n, supply_clear_n;
   logic supply_ready, bias_ready, vout_ok;
 
+  assign bias_clear_n = en_ready & BIAS_OK;
+  assign supply_clear_n = en_ready & VDD_OK;
+
+  always_ff @(posedge gated_clk or negedge bias_clear_n) begin
+    if (!bias_clear_n)
+      bias_sync <= '0;
+    else
+      bias_sync <= {bias_sync[0], 1'b1};
+  end
+
+  always_ff @(posedge gated_clk or negedge supply_clear_n) begin
+    if (!supply_clear_n)
+      supply_sync <= '0;
+    else
+      supply_sync <= {supply_sync[0], 1'b1};
+  end
+
   always_ff @(posedge gated_clk or negedge en_ready) begin
-    if (!en_ready) begin
-      bias_sync     <= '0;
-      supply_sync   <= '0;
+    if (!en_ready)
       vout_low_sync <= '0;
-    end else begin
-      bias_sync     <= {bias_sync[0], BIAS_OK};
-      supply_sync   <= {supply_sync[0], VDD_OK};
+    else
       vout_low_sync <= {vout_low_sync[0], VOUT_LOW};
-    end
   end
 
   assign supply_ready = supply_sync[1];
@@ -142,8 +158,8 @@ module sequencer (
   // power-good output
   // A supply or bias fault cuts the pass device at once through the
   // interlock, and VOUT can fall below the comparator threshold within
-  // nanoseconds at full load, so power-good drops without waiting for the
-  // synchronisers.
-  assign PG = pg_state && BIAS_OK && VDD_OK;
+  // nanoseconds at full load, so power-good drops with the synchronisers'
+  // clear and comes back only through the whole sequence.
+  assign PG = pg_state && bias_ready;
 
 endmodule

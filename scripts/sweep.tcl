@@ -308,7 +308,10 @@ proc sweep::document {title invocation jobs results work} {
         ``signoff sim``, on one core and with ``--samples 0``, which leaves\
         out the mismatch rows. The figures are the ``name = number`` lines of\
         the run logs. The row lines are copied from the output of signoff as\
-        printed."
+        printed. With a load given, signoff judges every row of the testbench\
+        at that load and corner, also a row that the specification holds at\
+        another load or corner only (quiescent, function_tt), so a line of\
+        such a row is not a finding."
 
     set summary {}
     set failed 0

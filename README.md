@@ -50,11 +50,22 @@ The two stretch rows are out of reach with a Miller-compensated loop and gate no
 
 ## Operation
 
-The sequencer leaves every block off while EN is low. When EN rises it asserts en_bias and waits for BIAS_OK from the reference, through a two-flop synchroniser, and for 12 clocks more, so that VDD has finished a fast ramp before the loop starts. It then asserts en_amp, waits 5 clocks (0.5 us) and asserts en_pass. The error amplifier pulls the pass gate down from VDD and the loop takes VOUT to 2 x VREF. Power-good is asserted once the comparator, synchronised by two flip-flops, has reported VOUT above 95 % of 1.20 V for 4 consecutive clocks while en_pass is asserted.
+The sequencer leaves every block off while EN is low, and its clock passes through the kit's clock-gate cell with EN as the gate, so no flip-flop toggles in deep sleep whether or not CLK runs. When EN rises it asserts en_bias and waits until BIAS_OK from the reference and VDD_OK from the supply monitor, each synchronised by two flip-flops, have held for 12 clocks. It then asserts en_amp, waits 5 clocks (0.5 us) and asserts en_pass. The error amplifier pulls the pass gate down from VDD and the loop takes VOUT to 2 x VREF. Power-good is asserted once the comparator has reported VOUT above 95 % of 1.20 V on 4 consecutive synchronised clocks while en_pass is asserted, and cleared after it reports VOUT low on 2 consecutive clocks.
 
 The comparator's inputs are VREF on INP and vpg on INN, so its output (VOUT_LOW) is high while VOUT is below 1.14 V. A disabled ota_p drives its output to VDD, so the comparator reads as "VOUT low" until it is enabled and has settled, and it can never report power-good early.
 
-EN low (or RST_N low) clears every enable and PG at once, without a clock. If BIAS_OK falls while EN is high, the sequencer returns to its bias step. A supply monitor in the reference holds BIAS_OK low while VDD is below about 2 V (falling VDD: 1.90 V at tt, 2.19 V at slow_cold, 1.40 V at fast_hot, from a slow ramp of a ptat_ref block transient, schematic), so a dip of VDD clears PG and restarts the sequence. FAULT is raised if BIAS_OK has not come within 40 clocks, or power-good within 100 clocks of en_pass. The pass stage holds its gate at VDD unless EN_PASS, EN_AMP and BIAS_OK are all high, and every ls_up output settles low while VDDL is absent.
+EN low (or RST_N low) clears every enable, PG and FAULT at once, without a clock. BIAS_OK and VDD_OK clear their synchronisers as they fall, so PG drops at once and the sequencer returns to its bias step on the next clock, however short the fall. FAULT is raised if BIAS_OK has not come within 40 clocks while VDD_OK is high, or power-good within 100 clocks of en_pass or of its loss. FAULT stays high until EN falls, also when power-good returns, and the sequencer keeps trying.
+
+The pass stage holds its gate at VDD unless EN_PASS, EN_AMP, BIAS_OK and VDD_OK are all high, and every ls_up output settles low while VDDL is absent. vdd_monitor compares a tap of VDD with VREF: VDD_OK falls at about 2.75 V and rises at about 2.86 V (monitor, all three corners, schematic), so a supply dip that leaves the range restarts the whole sequence.
+
+Conditions of use beyond the specification's rows:
+
+| Condition | Value |
+|---|---|
+| VDD slew above the monitor's trip, for VOUT within 3 % and a truthful PG | at most 0.05 V/us |
+| load slew, 0 to 5 mA and back, for VOUT within 3 % | at most 0.05 mA/us (5 mA in 100 us) |
+| VREF | valid before EN rises; with VREF at 0 V the monitor reads VDD as good |
+| power-good response to a faster load step | PG falls within 1 us of VOUT leaving 1.14 V |
 
 | Port | Domain | Direction | Function |
 |---|---|---|---|
@@ -63,43 +74,48 @@ EN low (or RST_N low) clears every enable and PG at once, without a clock. If BI
 | VSS | 0 V | supply | ground |
 | VREF | 0.600 V | input | reference from the system |
 | EN | VDDL | input | high to run, low for deep sleep |
-| CLK | VDDL | input | 10 MHz clock |
+| CLK | VDDL | input | 10 MHz clock, may run in deep sleep |
 | RST_N | VDDL | input | asynchronous reset of the sequencer, active low |
 | VOUT | 1.20 V | output | regulated core supply, 0 to 5 mA |
 | PG | VDDL | output | power-good |
-| FAULT | VDDL | output | bias or power-good not reached in time |
+| FAULT | VDDL | output | BIAS_OK not reached within 40 clocks while VDD is in range, or power-good not within 100 clocks; cleared by EN low |
 
 ## Sources
 
 | File | Contents |
 |---|---|
 | spice/ptat_ref.spice | self-biased PTAT reference, start-up, BIAS_OK detector |
+| spice/vdd_monitor.spice | supply monitor, rhigh tap of VDD against VREF with hysteresis |
 | spice/ota_p.spice | symmetric P-input OTA, mirror ratio 2, output to VDD when disabled |
-| spice/pass_stage.spice | pass PMOS, gate interlock, Miller capacitor with zero resistor, 100 pF output capacitor |
+| spice/pass_stage.spice | pass PMOS, four-input gate interlock, Miller capacitor with zero resistor, 100 pF output capacitor |
 | spice/divider.spice | 114 equal rhigh units, generated by scripts/divider.tcl |
 | spice/ls_up.spice, spice/ls_down.spice | level shifters between VDDL and VDD |
 | rtl/sequencer.sv | sequencer, synthesised by Yosys to sg13g2_stdcell at build time |
 | spice/arireg.spice | top level, included by the benches |
 | benches/ | ngspice testbenches, one for each figure group |
+| sweeps/ | job lists of the runs outside CI (corner crossings, slow supply ramp) |
 
-The sequencer netlist (build/sequencer/sequencer.spice) is generated by scripts/synth_sequencer.tcl and scripts/gate_spice.tcl from the RTL and the PDK's standard-cell transistor netlists, with VDDL and VSS as supplies. It is never edited.
+The sequencer netlist (build/sequencer/sequencer.spice) is generated by scripts/synth_sequencer.tcl and scripts/gate_spice.tcl from the RTL and the PDK's standard-cell transistor netlists, with VDDL and VSS as supplies. It is never edited. Synthesis may use one cell beyond plain logic, the clock gate sg13g2_lgcp_1, which the RTL instantiates.
 
-The benches that run the sequencer (top, off, absent, ramp, dip) are started through scripts/tran_bench.tcl. ngspice can stop at a clock edge when the PDK's PSP model returns NaN within a Newton step. The script then runs the same deck again from the start with another maximum step or integration method (eight attempts from 10 ns down to 3 ns, trapezoidal and gear, for top), reports only a run that ends without an error, and prints the number of attempts as tran_attempts. The design notes describe the failure.
+The benches that run the sequencer (top, off, absent, ramp, dip, loadstep) are started through scripts/tran_bench.tcl. ngspice can stop at a clock edge with "timestep too small". The script then runs the same deck again from the start with another maximum step, reports only a run that ends without an error, and prints the number of attempts as tran_attempts. These benches use the default tolerances with gmin=1e-10, because looser tolerances made the stops frequent and once let the sequencer skip a wait without any error, and each of them checks the sequencer's step spacing against the clock. The slow supply and load ramps (supplyslew, loadslew) run the analog blocks alone with every enable high, and fail if BIAS_OK or VDD_OK falls or the comparator reads VOUT low, the conditions under which the sequencer would keep every enable and power-good. The design notes describe the failures.
 
 ## Use
 
-The project needs the tools of its machine: ngspice, Yosys (with read_slang), tclsh with tcllib, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command that judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending).
+The project needs the tools of its machine: ngspice, Yosys (with read_slang), Icarus Verilog, tclsh with tcllib, the IHP SG13G2 PDK under PDK_ROOT, and `signoff`, the sign-off command that judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending).
 
 ```
-make        # builds the sequencer and runs the whole regulator at the typical corner, 0 and 5 mA
-make test   # Tcl tests, then signoff run on every configuration in signoff/
+make             # builds the sequencer and runs the whole regulator at the typical corner, 0 and 5 mA
+make test        # Tcl and Icarus tests, then signoff run on every configuration in signoff/
+make crossings   # each block's shortest bench at the crossings of the ranges, outside CI
+make slow-ramp   # the whole regulator on a 1 ms VDD ramp with EN high, outside CI (hours)
 ```
 
-`.ci/run` installs the Debian packages it needs, builds everything, prints signoff/pending and runs `make test`.
+`.ci/run` installs the Debian packages it needs, builds everything, prints signoff/pending, runs `make test` and prints its wall and CPU time.
 
 ## Documents
 
-Both are in doc/.
+All are in doc/.
 
-- Design review: the findings of the review of the plan, each with the run that covers it.
+- Design review: the findings of the reviews of the plan, of the first cut and of the repairs, each with the run that covers it.
 - Design notes: the design failures met so far, with cause and fix.
+- Corner crossings and slow supply ramp: the runs outside CI, written by scripts/sweep.tcl.
