@@ -1,16 +1,16 @@
-dip: analog supply falls below the monitor's trip and on to 1.0 V while regulating, and returns in 1 us
+dip: analog supply ramped from 0 V in 3 us with enable high, then a fall below the monitor's trip and on to 1.0 V, and a return in 1 us
 .include ../spice/arireg.spice
-.param t_dip=9u slew=0.05e6 v_trip=2.64 t_hold=2u t_edge=1u t_low=2u v_floor=1.0
+.param t_ramp=3u t_dip=13u slew=0.05e6 v_trip=2.64 t_hold=2u t_edge=1u t_low=2u v_floor=1.0
 .param t_fall={(vdd - v_trip) / slew}
 .param t_deep={t_dip + t_fall + t_hold}
 .param t_back={t_deep + 2 * t_edge + t_low} t_stop={t_back + 9u}
 .csparam t_dip={t_dip} t_deep={t_deep} t_stop={t_stop} logic_high={vddl}
 
-* The supply falls at the stated 0.05 V/us to 0.1 V below the monitor's
-* falling trip (2.75 V at tt) and stays there for 2 us, as a dip that only
-* just leaves the range. It then falls fast to 1.0 V, where power-good is
-* already low, and returns in 1 us.
-Vdd vdd 0 pwl(0 {vdd} {t_dip} {vdd} {t_dip + t_fall} {v_trip} {t_deep} {v_trip}
+* The supply ramps up with EN already high. After power-good it falls at the
+* stated 0.05 V/us to 0.1 V below the monitor's falling trip (2.75 V at tt)
+* and stays there for 2 us, as a dip that only just leaves the range. It then
+* falls fast to 1.0 V, where power-good is already low, and returns in 1 us.
+Vdd vdd 0 pwl(0 0 {t_ramp} {vdd} {t_dip} {vdd} {t_dip + t_fall} {v_trip} {t_deep} {v_trip}
 + {t_deep + t_edge} {v_floor} {t_deep + t_edge + t_low} {v_floor} {t_back} {vdd})
 Vddl vddl 0 {vddl}
 
@@ -39,7 +39,10 @@ if vecmax(v(fault)) gt logic_high / 2
 end
 .include measure/sequence.ctl
 
+* the ramp, up to the dip
 let before = time lt t_dip
+let vout_ramp_peak_v = vecmax(before * v(vout))
+echo "vout_ramp_peak_v = $&vout_ramp_peak_v"
 let pg_high = v(pg) ge logic_high / 2
 if vecmax(before * pg_high) eq 0
   echo "error: power-good was not reached before the dip"
@@ -72,7 +75,7 @@ echo "vout_trip_peak_v = $&vout_trip_peak_v"
 let vout_peak_v = vecmax(after * v(vout))
 echo "vout_peak_v = $&vout_peak_v"
 
-* lowest output while power-good is asserted
+* lowest output while power-good is asserted, ramp and dip
 let vout_pg_min_v = vecmin(pg_high * v(vout) + (1 - pg_high) * 10)
 echo "vout_pg_min_v = $&vout_pg_min_v"
 .endc

@@ -1,5 +1,5 @@
 monitor: supply monitor from enable, slow trips, fast edges and a dip to 0.5 V with enable following the supply
-.param t_enable=1u t_ramp=3u v_top=3.0 v_low=2.5 v_high=3.1 v_step=2.55 v_dip=0.5 slow=0.05 fast=2
+.param t_enable=1u t_ramp=3u v_top=3.0 v_low=2.5 v_high=3.1 v_step=2.55 v_dip=0.5 slow=0.01 fast=2
 .param t_top={t_ramp + max(vdd - v_top, 0.002) / fast * 1u}
 .param t_low={t_top + (v_top - v_low) / slow * 1u}
 .param t_high={t_low + (v_high - v_low) / slow * 1u}
@@ -14,7 +14,7 @@ monitor: supply monitor from enable, slow trips, fast edges and a dip to 0.5 V w
 .csparam t_enable={t_enable} t_ramp={t_ramp} t_top={t_top} t_low={t_low} t_high={t_high}
 .csparam t_edge={t_edge} t_dip_end={t_dip_end} t_stop={t_stop} supply={vdd}
 
-* supply with slow ramps at 50 mV/us for the trips, then 2 V/us edges
+* supply with slow ramps at 10 mV/us for the trips, then 2 V/us edges
 Vdd vdd_source 0 pwl(0 {vdd} {t_ramp} {vdd} {t_top} {v_top} {t_low} {v_low} {t_high} {v_high} {t_back} {vdd}
 + {t_edge} {vdd} {t_step} {v_step} {t_dip} {v_step} {t_dip_low} {v_dip} {t_dip_end} {v_dip} {t_dip_high} {vdd})
 Rdd vdd_source vdd 10

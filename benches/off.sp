@@ -23,9 +23,11 @@ Xdut vdd vddl 0 vref en clk rst_n vout pg fault arireg
 
 .control
 set num_threads=1
-save v(pg) v(vout) i(Vdd) i(Vddl)
+save v(pg) v(vout) i(Vdd) i(Vddl) v(xdut.en_bias_l) v(xdut.en_amp_l) v(xdut.en_pass_l)
 set tran_max = 20n
 tran 2n $&t_stop 0 $tran_max
+
+.include measure/sequence.ctl
 
 * the second case means nothing unless power-good was reached before enable fell
 let rise_wave = v(pg)

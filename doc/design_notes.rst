@@ -213,8 +213,12 @@ failed in its own testbench (monitor, schematic) before it met both windows:
   It was removed.
 
 The comparator delay is part of the trip that the testbench reads on its
-50 mV/us ramp (about 2.75 V and 2.85 V at tt). On a ramp of 2.5 mV/us the
-trips are 2.767 V and 2.830 V (tt, schematic, hand run).
+ramp. On the first ramp of 50 mV/us the trips were about 2.75 V and 2.85 V
+at tt, and on a ramp of 2.5 mV/us 2.767 V and 2.830 V (tt, schematic, hand
+run). At fast_hot the static falling trip lay about 18 mV above the 50 mV/us
+figure of 2.761 V, which put the +3 sigma falling trip near the 2.85 V limit
+without the rows showing it. The testbench now ramps at 10 mV/us, which
+reads 2.773 V and 2.844 V at fast_hot (monitor, schematic, no mismatch).
 
 Reference through a supply dip without its monitor
 --------------------------------------------------
@@ -341,6 +345,18 @@ ran through but read start times of 8.03 us and 250.6 us, which the other
 cases of the same deck do not support. With abstol=1e-13 added to gear
 integration it ran through and read 0.245 us. At the corners of the
 specification the worst start-up is still 0.336 us (slow_cold, schematic).
+
+First operating point of the whole regulator
+--------------------------------------------
+
+After the synchronisers of BIAS_OK and VDD_OK were given their own clear,
+top at 0 mA and dip stopped at slow_cold in every attempt with "timestep too
+small" at the initial time point: gmin and source stepping failed, the
+transient fallback stopped, and the monitor's string read NaN. The same deck
+with reltol=1e-3 alone, with gear integration or with gmin=1e-11 stopped in
+the same way, and with rshunt=1e12 (1 TOhm from every node, as in dcload) it
+converged and ran on. The whole-regulator testbenches now add rshunt=1e12,
+whose current is below 2 nA in all and does not move the sleep current.
 
 Running time of the whole-regulator testbenches
 -----------------------------------------------

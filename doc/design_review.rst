@@ -42,13 +42,14 @@ whose bench is not built yet, stands on the pending list of signoff.
        settles low with VDDL absent. The sequencer returns to its bias step
        when BIAS_OK falls, and a supply monitor in ptat_ref pulls BIAS_OK
        low while VDD is below about 2 V, so a dip of VDD restarts the
-       sequence.
+       sequence. (Since the review of the first cut, the monitor is a block
+       of its own and the interlock has a fourth input, VDD_OK; see R12.)
      - absent: vout_peak_v and iabsent_ua with VDDL absent at 3.6 V (rows
-       absent_peak and absent_current); ramp: vout_peak_v through a 3 us
-       VDD ramp with EN high (row ramp_peak); dip: vout_peak_v through a
-       VDD dip to 1.0 V after power-good (row dip_peak). These rows are
-       the project's own. The 1 ms ramp with EN high is not run yet and is
-       on the pending list.
+       absent_peak and absent_current); dip: vout_ramp_peak_v through a
+       3 us VDD ramp with EN high (row ramp_peak) and vout_peak_v through
+       the dip after power-good (row dip_peak). These rows are the
+       project's own. The 1 ms ramp with EN high is a make target outside
+       CI (see R16).
    * - R4
      - high
      - Divider ratio mismatch near 1.1 % at 3 sigma with two large halves.
@@ -236,7 +237,10 @@ project. Where a finding is fixed, the test named here is the project's own.
        to its bias step and PG returns only through its 4-clock filter.
      - tests/sequencer.test, case 2 (a 40 ns fall of VDD_OK): PG low and the
        sequence back at its bias step, RTL and netlist. The previous RTL
-       fails three checks of this case. FIGURES_F1
+       fails three checks of this case. The review's glitch deck (VDD to
+       2.4 V for 50 ns, tt, 5 mA, schematic) run again on the repaired
+       sequencer: EN_PASS drops and the sequence restarts, and PG is high
+       with VOUT below 1.14 V for 65 ns, before VDD_OK falls (see F4).
    * - F2
      - high
      - With the looser tolerances (reltol=5e-3 and others) four flip-flops
@@ -244,7 +248,7 @@ project. Where a finding is fixed, the test named here is the project's own.
        a wait was skipped and EN_PASS never came, without any error.
      - Default tolerances with gmin=1e-10 in every testbench that clocks the
        sequencer, and a check of the step spacing in each of them.
-     - measure/sequence.ctl in top, ramp, dip and loadstep: EN_AMP at least
+     - measure/sequence.ctl in top, dip and loadstep: EN_AMP at least
        14 clocks after EN_BIAS, EN_PASS 500 ns after EN_AMP within 2 ns,
        printed as sequence_amp_clocks and sequence_pass_ns.
    * - F3
@@ -288,11 +292,14 @@ project. Where a finding is fixed, the test named here is the project's own.
      - none (a condition of use)
    * - F8
      - low
-     - The monitor rows are read on a 50 mV/us ramp. At fast_hot the static
-       falling trip is about 2.78 V, 18 mV above the ramp figure, which
-       puts the +3 sigma falling trip near 2.84 V against the 2.85 V limit.
-     - Not fixed. The rows name their ramp.
-     - Open, on the pending list (monitor_static_trip).
+     - The monitor rows were read on a 50 mV/us ramp. At fast_hot the
+       static falling trip is about 2.78 V, 18 mV above the ramp figure,
+       which puts the +3 sigma falling trip near 2.84 V against the 2.85 V
+       limit.
+     - The monitor testbench ramps at 10 mV/us, and the rows name the
+       ramp.
+     - monitor, 30 samples at every corner (rows monitor_fall and
+       monitor_rise). FIGURES_F8
    * - F9
      - low
      - The deep-sleep current with the clock running is 1.77 uA at
