@@ -1,7 +1,7 @@
 loadstep: 0 to 5 mA load step and release in 100 ns after power-good
 .include ../spice/arireg.spice
-.param t_enable=1u t_edge=100n t_up=10u t_down={t_up + 4u} t_stop={t_down + 4u}
-.csparam t_up={t_up} t_stop={t_stop} logic_high={vddl}
+.param t_enable=1u t_edge=100n t_up=10u t_down={t_up + 4u} t_stop={t_down + 6u}
+.csparam t_up={t_up} t_down={t_down} t_stop={t_stop} logic_high={vddl}
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -45,18 +45,29 @@ let vout_step_min_v = vecmin(in_steps * v(vout) + (1 - in_steps) * 10)
 let vout_step_max_v = vecmax(in_steps * v(vout) - (1 - in_steps) * 10)
 echo "vout_step_min_v = $&vout_step_min_v"
 echo "vout_step_max_v = $&vout_step_max_v"
+let after_release = time ge t_down
+let vout_release_min_v = vecmin(after_release * v(vout) + (1 - after_release) * 10)
+echo "vout_release_min_v = $&vout_release_min_v"
 let pg_high = v(pg) ge logic_high / 2
 let vout_pg_min_v = vecmin(pg_high * v(vout) + (1 - pg_high) * 10)
 echo "vout_pg_min_v = $&vout_pg_min_v"
 
 * time that power-good stays asserted with VOUT below 1.14 V, the latency of
-* the comparator, the synchroniser and the two-sample filter
+* the comparator, the synchroniser and the two-sample filter, after the step
+* and after the undershoot that follows the release
 let late = in_steps * pg_high * (v(vout) lt 1.14)
-unlet late_s
-meas tran late_s integ late from=$&t_up to=$&t_stop
-set require_vector = late_s
+unlet late_step_s late_release_s
+meas tran late_step_s integ late from=$&t_up to=$&t_down
+meas tran late_release_s integ late from=$&t_down to=$&t_stop
+set require_vector = late_step_s
 .include measure/require.ctl
-let pg_late_us = late_s * 1e6
+set require_vector = late_release_s
+.include measure/require.ctl
+let pg_late_step_us = late_step_s * 1e6
+let pg_late_release_us = late_release_s * 1e6
+let pg_late_us = (pg_late_step_us ge pg_late_release_us) * pg_late_step_us + (pg_late_step_us lt pg_late_release_us) * pg_late_release_us
+echo "pg_late_step_us = $&pg_late_step_us"
+echo "pg_late_release_us = $&pg_late_release_us"
 echo "pg_late_us = $&pg_late_us"
 
 * power-good must have fallen, be back at the end, and FAULT never raised
