@@ -353,8 +353,12 @@ breakpoints, which rules out the breakpoint handling of the pulse source.
 
 The whole-regulator testbenches therefore run with the default tolerances
 and gmin=1e-10, and the attempts of scripts/tran_bench.tcl vary the maximum
-step. The off testbench runs with the default tolerances alone, which it
-has done from the start.
+step. Stops remain with these options, less often: in the clean-clone CI
+run, 6 of the 18 whole-regulator runs stopped once or twice, each at a clock
+edge with a last time step near 1e-20 s. A stop that late in a long run
+costs up to 10 minutes of one core. The smooth clock did not cure them with
+the default tolerances either: the dip testbench at tt stopped at 0.67 us
+with it, where the pulse clock had run to 21.25 us.
 
 Reference testbench stop at a crossing
 --------------------------------------
@@ -395,3 +399,25 @@ supply ramp with EN high is the first wake-up of the dip testbench rather
 than a testbench of its own, and the settled window of top is 3 us. The
 dip's fall at the stated 0.05 V/us (13 us at tt, 19 us at fast_hot) is the
 longest clocked stretch left.
+
+Slow supply ramp
+----------------
+
+``make slow-ramp`` (``tclsh scripts/sweep.tcl --jobs 3 --doc doc/slow_ramp.rst
+--title "Slow supply ramp" sweeps/slowramp.jobs``) runs the whole regulator
+on a 1 ms VDD ramp from 0 V to 3.0 V with EN high, at tt, slow_cold and
+fast_hot, with the default tolerances and gmin=1e-10. A first start with the
+looser tolerances was stopped after 25 minutes, when those tolerances were
+found to corrupt the sequencer. The second start ran at the lowest priority
+beside the other runs of the day, and each corner's ngspice was stopped by
+hand after 86 minutes of wall time and about 60 minutes of processor time,
+without a result. ngspice in batch mode writes no progress before it ends,
+so the simulated time reached is not known. At the 15 to 25 s of one core
+that a clocked microsecond costs, a 1 ms run needs about 4 to 7 hours of
+one core for each corner, and a stop in one attempt starts it again. The
+page that the target writes at its end does not exist yet, and the run stays
+on the pending list. The behaviour that the run is meant to show is covered
+in parts: the bias time-out counts only while VDD_OK is high
+(tests/sequencer.test, 50 us with VDD_OK low and EN high, no FAULT), and the
+pass device stays off until VDD_OK, BIAS_OK and both enables are high.
+

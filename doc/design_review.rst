@@ -156,14 +156,18 @@ with stated slews, and a shorter CI run. Figures are from the schematics.
        0.05 V/us to 2.64 V, 2 us there, then to 1.0 V for 2 us (rows
        trip_peak, dip_peak, pg_after_vout_dip). supplyslew: 3.6 V to 3.0 V
        and back at 0.05 V/us, 0 and 5 mA (rows range_low, range_high).
-       FIGURES_R12
+       Clean-clone CI run, schematic: falling trip 2.691 V to 2.832 V and
+       rising trip 2.759 V to 2.906 V over the corners at 3 sigma (10 mV/us
+       ramp); peaks 1.202 V (fast_hot); lowest VOUT with PG high 1.180 V
+       (slow_cold); in-range dip 1.179 V to 1.220 V (slow_cold).
    * - R13
      - high
      - The sequencer drew 12.7 uA from VDDL in deep sleep with CLK running.
      - The sequencer's clock passes through the kit's clock-gate cell
        (sg13g2_lgcp_1) with EN as its gate.
      - off: sleep with a free-running 10 MHz clock, ioff_ua at 105 C (row
-       power_down). FIGURES_R13
+       power_down): 1.82 uA at fast_hot, 1.79 uA of it from VDDL (clean-clone
+       CI run, schematic).
    * - R14
      - high
      - Power-good never fell, also with VOUT at 0.79 V after a load step.
@@ -173,7 +177,8 @@ with stated slews, and a shorter CI run. Figures are from the schematics.
        1.14 V after a 0 to 5 mA step in 100 ns (row pg_drop, at most
        1.0 us). tests/sequencer.test: PG and the return to the bias step
        after a 40 ns fall of VDD_OK (Icarus, RTL and netlist).
-       FIGURES_R14
+       pg_late_us 0.60 us at slow_cold (after the release), 0.43 us after
+       the step at every corner (clean-clone CI run, schematic).
    * - R15
      - high
      - A 0 to 5 mA step in 100 ns took VOUT to 0.79 V, and the release to
@@ -183,7 +188,9 @@ with stated slews, and a shorter CI run. Figures are from the schematics.
        is not part of this design.
      - loadslew: 0 to 5 mA and back at 0.05 mA/us (rows load_ramp_low,
        load_ramp_high). loadstep: vout_step_min_v and vout_step_max_v.
-       FIGURES_R15
+       Load ramps 1.181 V to 1.223 V (slow_cold). The 100 ns step takes VOUT
+       to 0.654 V, the release to 1.666 V and then down to 1.000 V
+       (slow_cold); see the design notes on the release undershoot.
    * - R16
      - medium
      - FAULT was raised on a 1 ms supply ramp with EN high, and stayed.
@@ -191,7 +198,8 @@ with stated slews, and a shorter CI run. Figures are from the schematics.
        FAULT.
      - tests/sequencer.test, case 9: VDD_OK low for 50 us with EN high, no
        FAULT (Icarus). make slow-ramp: the whole regulator on the 1 ms
-       ramp, recorded in the slow-ramp page. FIGURES_R16
+       ramp, recorded in the design notes. The 1 ms run did not finish within the
+       time it was given and is on the pending list.
    * - R17
      - medium
      - The CI run took 38 minutes and 180 CPU-minutes, most of it in
@@ -201,7 +209,11 @@ with stated slews, and a shorter CI run. Figures are from the schematics.
        slow ramps on the analog blocks alone, shorter transients, and .ci/run
        prints its wall and CPU time.
      - .ci/run: the time line; tran_attempts of every transient.
-       FIGURES_R17
+       The clean-clone run took 32 minutes and 169 CPU-minutes on 8 cores,
+       above the aim of about 100 CPU-minutes. The whole-regulator
+       transients took 153 of them: dip 65, top 36, loadstep 36 and off
+       16, and 37 of the 153 went into attempts that stopped. Open, on the
+       pending list (ci_time).
    * - R18
      - low
      - The ls_down comment on XMF named the wrong condition.
@@ -299,13 +311,16 @@ project. Where a finding is fixed, the test named here is the project's own.
      - The monitor testbench ramps at 10 mV/us, and the rows name the
        ramp.
      - monitor, 30 samples at every corner (rows monitor_fall and
-       monitor_rise). FIGURES_F8
+       monitor_rise): 2.773 V falling and 2.844 V rising at fast_hot
+       without mismatch, against 2.761 V and 2.863 V on the old ramp.
    * - F9
      - low
      - The deep-sleep current with the clock running is 1.77 uA at
        fast_hot, 105 C (1.75 uA from VDDL), against 2 uA.
-     - None needed. The remaining 0.23 uA is the allowance for layout.
-     - off: ioff_ua and ioff_vddl_ua at 105 C (row power_down).
+     - None. The margin left is the allowance for layout.
+     - off: ioff_ua and ioff_vddl_ua at 105 C (row power_down): 1.82 uA in
+       the clean-clone CI run after the synchroniser change, 0.18 uA
+       below the limit.
    * - F10
      - low
      - If power-good is lost and not regained within 100 clocks, FAULT
