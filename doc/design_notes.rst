@@ -299,6 +299,20 @@ now runs 6 us after the release, and pg_late_us is the larger of the two.
 The undershoot is a consequence of the fast release, which lies outside the
 stated load slew, and is printed with the 100 ns figures.
 
+Power-good and the interlock at 5 mA
+------------------------------------
+
+The dip testbench runs at 0 mA. The same deck with a 5 mA load (a
+conductance, as in top) run once at slow_cold read 0.727 V as the lowest
+VOUT with PG high (schematic, three attempts). When VDD fell through the
+monitor's trip, VDD_OK reached half of VDD at about 18.065 us, the interlock
+pulled the pass gate from 1.47 V to 2.38 V within about 10 ns, and the
+5 mA load discharged the 100 pF at 50 V/us. PG fell through ls_down and
+the synchroniser clear at 18.083 us, 12 ns after VOUT had crossed 1.14 V.
+The peaks stayed at 1.199 V. A delay of some 50 ns on the interlock's
+VDD_OK input would let PG fall first. It is not built yet, and the case is
+on the pending list.
+
 ngspice stops at clock edges, cures tried
 -----------------------------------------
 

@@ -209,11 +209,12 @@ with stated slews, and a shorter CI run. Figures are from the schematics.
        slow ramps on the analog blocks alone, shorter transients, and .ci/run
        prints its wall and CPU time.
      - .ci/run: the time line; tran_attempts of every transient.
-       The clean-clone run took 32 minutes and 169 CPU-minutes on 8 cores,
-       above the aim of about 100 CPU-minutes. The whole-regulator
+       The first clean-clone run took 32 minutes and 169 CPU-minutes on
+       8 cores, above the aim of about 100 CPU-minutes. The whole-regulator
        transients took 153 of them: dip 65, top 36, loadstep 36 and off
-       16, and 37 of the 153 went into attempts that stopped. Open, on the
-       pending list (ci_time).
+       16, and 37 of the 153 went into attempts that stopped. The second,
+       with other simulations sharing the machine, took 36 minutes and
+       188 CPU-minutes. Open, on the pending list (ci_time).
    * - R18
      - low
      - The ls_down comment on XMF named the wrong condition.
@@ -287,7 +288,12 @@ project. Where a finding is fixed, the test named here is the project's own.
      - The supply testbenches run at 0 mA only. The analog blocks at 5 mA
        stayed at or below 1.199 V through dips to 0.3 V to 2.64 V at every
        corner, but the restart of the whole regulator at 5 mA is not run.
-     - Not fixed, for lack of CI time.
+     - Not fixed. A one-off run of the dip testbench at 5 mA (slow_cold,
+       schematic) showed the race that this finding feared: PG stayed high
+       for 12 ns while VOUT fell to 0.73 V, because the interlock cuts the
+       pass gate within 10 ns of VDD_OK falling and PG falls through
+       ls_down 15 ns later. Peaks stayed at 1.199 V. The interlock's VDD_OK
+       input needs a delay behind PG.
      - Open, on the pending list (supply_dips_5ma).
    * - F6
      - low

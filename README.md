@@ -59,7 +59,7 @@ The real-number model and the sequencer's logic bench, reset test and OpenROAD f
 
 The two stretch rows are out of reach with a Miller-compensated loop and gate nothing: PSRR at 100 kHz is about 1 / (1 + f_u / 100 kHz), and a wake-up within 3 us would need the sequencer's waits and the Miller slew to fit in under 1 us.
 
-The clean-clone run of `.ci/run` ended SIGNOFF OPEN: 28 of the 34 rows were met and the six others (model and logic) are not built. It took 32 minutes and 169 CPU-minutes on 8 cores, most of it in the clocked whole-regulator transients and in attempts that ngspice stopped.
+The clean-clone run of `.ci/run` ended SIGNOFF OPEN: 28 of the 34 rows were met and the six others (model and logic) are not built. Two such runs took 32 and 36 minutes, and 169 and 188 CPU-minutes, on 8 cores (the second with other simulations sharing the machine), most of it in the clocked whole-regulator transients and in attempts that ngspice stopped.
 
 Each block's shortest bench was also run once at the crossings of the ranges (ss at 105 C and 3.0 V, ff at -20 C and 3.6 V, ff at 105 C and 3.0 V, ss with bcs passives, ff with wcs passives) by `make crossings`. Every row was met there except the stretch row wake_fast (see the corner-crossings page in doc/).
 
@@ -71,7 +71,7 @@ The comparator's inputs are VREF on INP and vpg on INN, so its output (VOUT_LOW)
 
 EN low (or RST_N low) clears every enable, PG and FAULT at once, without a clock. BIAS_OK and VDD_OK clear their synchronisers as they fall, so PG drops at once and the sequencer returns to its bias step on the next clock, however short the fall. FAULT is raised if BIAS_OK has not come within 40 clocks while VDD_OK is high, or power-good within 100 clocks of en_pass or of its loss. FAULT stays high until EN falls, also when power-good returns, and the sequencer keeps trying.
 
-The pass stage holds its gate at VDD unless EN_PASS, EN_AMP, BIAS_OK and VDD_OK are all high, and every ls_up output settles low while VDDL is absent. vdd_monitor compares a tap of VDD with VREF: VDD_OK falls at about 2.75 V and rises at about 2.86 V (monitor, all three corners, schematic), so a supply dip that leaves the range restarts the whole sequence.
+The pass stage holds its gate at VDD unless EN_PASS, EN_AMP, BIAS_OK and VDD_OK are all high, and every ls_up output settles low while VDDL is absent. vdd_monitor compares a tap of VDD with VREF: VDD_OK falls at 2.758 to 2.773 V and rises at 2.829 to 2.844 V over the three corners without mismatch (monitor, 10 mV/us ramp, schematic), so a supply dip that leaves the range restarts the whole sequence.
 
 Conditions of use beyond the specification's rows:
 
