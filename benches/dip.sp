@@ -7,7 +7,7 @@ dip: analog supply ramped from 0 V in 3 us with enable high, then a fall below t
 .csparam t_dip={t_dip} t_deep={t_deep} t_stop={t_stop} logic_high={vddl}
 
 * The supply ramps up with EN already high. After power-good it falls at the
-* stated 0.05 V/us to 0.1 V below the monitor's falling trip (2.75 V at tt)
+* stated 0.05 V/us to 2.64 V, at least 0.1 V below the monitor's falling trip
 * and stays there for 2 us, as a dip that only just leaves the range. It then
 * falls fast to 1.0 V, where power-good is already low, and returns in 1 us.
 Vdd vdd 0 pwl(0 0 {t_ramp} {vdd} {t_dip} {vdd} {t_dip + t_fall} {v_trip} {t_deep} {v_trip}

@@ -150,6 +150,16 @@ run, so every measurement script first unlets its outputs and ends by
 checking that each output exists, and quits with an error otherwise. The
 tcltest suite runs these scripts on small decks with known answers.
 
+Three more slips of this kind were found later. The ramp testbench printed
+as the monitor's trip the highest VDD while VDD_OK was low, which is the
+rising trip plus its delay (3.01 V at tt); it now reads VDD where VDD_OK
+first falls below half of VDD. The loadstep testbench summed the time with
+PG high and VOUT low over the step and the release (see the release
+undershoot below). ``make`` ran top with ``--at iload=0,0.005``, which makes
+signoff judge every row at both loads, so the quiescent row, which holds at
+0 mA, read 5052.9 uA at 5 mA and the default target failed; it now runs top
+at the loads of its rows.
+
 Operating point of the enabled regulator
 ----------------------------------------
 
@@ -254,6 +264,36 @@ load slew, and the loadslew testbench holds it at every corner. Supply ramps
 from 3.6 V to 3.0 V and back behaved alike: 0.6 V in 5 us took VOUT to
 1.150 V at slow_cold and 5 mA, in 10 us to 1.175 V. The stated supply slew is
 0.05 V/us, held by the supplyslew testbench at 0 and 5 mA.
+
+Power-good after a short supply dropout
+---------------------------------------
+
+The first repair of power-good gated PG with BIAS_OK and VDD_OK without a
+clock and left the synchronisers as they were. A fall of VDD_OK shorter than
+a clock period then dropped PG for the length of the fall only: the
+synchronisers never saw it, EN_PASS stayed high, and PG came back with VOUT
+collapsed. With VDD at 2.4 V for 50 ns (tt, 5 mA, schematic) PG rose again
+with VOUT at 0.18 V and stayed high with VOUT below 1.14 V for 422 ns. BIAS_OK
+and VDD_OK now clear their own synchronisers as they fall, and PG is gated
+by the synchronised flags, so any fall sends the sequence back to its bias
+step. The same deck then showed EN_PASS dropping and PG high with VOUT low
+for 65 ns only, before VDD_OK fell at all. tests/sequencer.test holds the
+case in Icarus, and the previous RTL fails three of its checks.
+
+Sequencer corrupted by loose tolerances
+---------------------------------------
+
+With reltol=5e-3, vntol=5e-5, abstol=1e-11 and rshunt=1e11, four flip-flops
+of the sequencer switched in one 0.55 ns time step at a clock edge while the
+gated clock stood at 0.54 V (fast_hot, 5 mA, schematic). The timer jumped, a
+wait was skipped and EN_PASS never came, and ngspice ended without an error.
+The same options left PG low to the end of top at two of the five corner
+crossings (ff at 105 C and 3.0 V, ff with wcs passives), which first looked
+like a failure of the design, and stopped in all five attempts at a third
+(ss with bcs passives). With the default tolerances all three reached PG
+when the crossings were run again, and EN_PASS came 0.500 us after EN_AMP. The clocked testbenches now use the default tolerances, and
+measure/sequence.ctl fails any run in which EN_AMP comes less than 14 clocks
+after EN_BIAS or EN_PASS is not 500 ns after EN_AMP within 2 ns.
 
 Power-good during a fast supply fall
 ------------------------------------

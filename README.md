@@ -75,12 +75,12 @@ The pass stage holds its gate at VDD unless EN_PASS, EN_AMP, BIAS_OK and VDD_OK 
 
 Conditions of use beyond the specification's rows:
 
-| Condition | Value |
-|---|---|
-| VDD slew above the monitor's trip, for VOUT within 3 % and a truthful PG | at most 0.05 V/us |
-| load slew, 0 to 5 mA and back, for VOUT within 3 % | at most 0.05 mA/us (5 mA in 100 us) |
-| VREF | valid before EN rises; with VREF at 0 V the monitor reads VDD as good |
-| power-good response to a faster load step | PG falls within 1 us of VOUT leaving 1.14 V |
+| Condition | Value | Run that holds it |
+|---|---|---|
+| VDD slew above the monitor's trip, for VOUT within 3 % and a truthful PG, 0 mA | at most 0.05 V/us | supplyslew and dip, every corner, schematic |
+| load slew, 0 to 5 mA and back, for VOUT within 3 % | at most 0.05 mA/us (5 mA in 100 us) | loadslew, every corner, schematic |
+| VREF | valid before EN rises; with VREF at 0 V the monitor reads VDD as good | a review deck of the monitor alone, every corner, schematic (not a project bench) |
+| power-good response to a 100 ns load step | PG falls within 1 us of VOUT leaving 1.14 V (0.60 us worst) | loadstep, slow_cold, schematic |
 
 | Port | Domain | Direction | Function |
 |---|---|---|---|
