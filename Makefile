@@ -40,3 +40,15 @@ crossings: build
 
 slow-ramp: build
 	tclsh scripts/sweep.tcl --jobs $(JOBS) --doc doc/slow_ramp.rst --title "Slow supply ramp" sweeps/slowramp.jobs
+
+# drawn blocks, written by Magic in batch from their scripts
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := ota_p ptat_ref
+
+.PHONY: layout
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	test -s $@

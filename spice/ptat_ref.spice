@@ -78,10 +78,4 @@ xst6 schmitt_n ok_n VDD VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 xpo BIAS_OK ok_n VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 ; 20 fF and a level shifter input in a few ns
 xno BIAS_OK ok_n VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
 
-* wire loads
-xcpb pbias VSS cparasitic c=10f
-xcnb nbias VSS cparasitic c=10f
-xcsg sense_gate VSS cparasitic c=5f
-xcsn sense VSS cparasitic c=5f
-xcok ok_n VSS cparasitic c=5f
 .ends
