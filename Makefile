@@ -8,7 +8,7 @@ all: typical
 
 include mk/sequencer.mk
 
-build: build/sequencer/sequencer.spice divider-check
+build: build/sequencer/sequencer.spice divider-check layout
 
 # the committed divider netlist must be the one its script types out
 divider-check: scripts/divider.tcl spice/divider.spice
@@ -19,7 +19,7 @@ divider-check: scripts/divider.tcl spice/divider.spice
 typical: build
 	$(SIGNOFF) sim signoff/arireg.toml top --corner tt -j $(JOBS)
 
-test: build tcl-tests signoff
+test: build tcl-tests rules signoff
 
 tcl-tests: build
 	tclsh tests/all.tcl
@@ -45,8 +45,18 @@ slow-ramp: build
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := ota_p ptat_ref
 
-.PHONY: layout
+.PHONY: layout rules pictures
 layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# the project's own measurement of LU.b and the wide-metal spacing
+rules: layout
+	@status=0; for cell in $(LAYOUTS); do \
+	  tclsh scripts/rules.tcl build/layout/$$cell.gds $$cell || status=1; \
+	done; exit $$status
+
+# committed pictures of the drawn blocks
+pictures: layout
+	tclsh scripts/layout_png.tcl doc $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout

@@ -99,13 +99,29 @@ ended. This adds 1 us to every wake-up.
 Error amplifier gain at the top of the gate window
 --------------------------------------------------
 
-At fast_hot and 0 mA the pass gate sits near VDD - 0.45 V, where the output
-PMOS T8 of the library's sizing has no saturation headroom. T7 and T8 are now
-40 um / 4 um in four fingers (W/L = 10). The amplifier's gain over the gate
-window has not been measured with the final sizing and has no bench yet, so
-the plan's target of at least 50 dB at every corner is unchecked and stands
-on the pending list. The load regulation row holds (dcload, 3.38 mV at
-fast_hot, schematic).
+At fast_hot and 0 mA the pass gate sits near VDD - 0.45 V. The ota_gain
+testbench (ota_p alone, open loop, 1 uA bias, DC sweep of the input) gave
+48.5 dB at the top of the window at fast_hot with T3 to T6 at 4 um and T7,
+T8 at 40 um / 4 um (schematic), against the plan's 50 dB. The operating
+point showed the cause. The output conductance of the NMOS sink T6 rises
+from 2.2e-8 S at VDS = 2.0 V to 1.3e-7 S at 3.1 V, four times that of T8,
+so the loss is at the high drain voltage of the NMOS and not the headroom
+of T8. Three changes were simulated at fast_hot (schematic):
+
+=====================================================  ============
+Change                                                 Lowest gain
+=====================================================  ============
+T7 and T8 80 um / 8 um                                 49.1 dB
+T3 to T6 at 8 um length, T7 and T8 80 um / 8 um        50.5 dB
+T3 to T6 at 12 um length, T7 and T8 80 um / 8 um       51.0 dB
+=====================================================  ============
+
+Fix: T4 and T5 are 12 um / 12 um, T3 and T6 two such units, and T7 and T8
+80 um / 8 um in four fingers. The gain over the window is 56.1 dB at tt,
+60.2 dB at slow_cold and 51.0 dB at fast_hot (ota_gain, schematic). The
+larger mirror gates lower the amplifier's inner poles, and the phase margin
+at 0 mA fell from about 75 to 62 degrees at slow_cold and fast_hot (loop,
+schematic).
 
 False BIAS_OK from the reference at a low supply
 ------------------------------------------------

@@ -12,14 +12,14 @@ XT1 nleft INN tail tail sg13_hv_pmos w=30u l=2u ng=4 ; gm/id near 13 at 27 c, 15
 XT2 nright INP tail tail sg13_hv_pmos w=30u l=2u ng=4 ; same as xt1
 
 * nmos loads and mirrors, ratio b = 2
-XT4 nleft nleft VSS VSS sg13_hv_nmos w=12u l=12u ng=1 ; long for output resistance at the top of the gate window, mirror pole still near 20 mhz
-XT3 pgate nleft VSS VSS sg13_hv_nmos w=24u l=12u ng=2 ; b = 2
-XT5 nright nright VSS VSS sg13_hv_nmos w=12u l=12u ng=1 ; same as xt4
-XT6 OUT nright VSS VSS sg13_hv_nmos w=24u l=12u ng=2 ; b = 2, output sink
+XT4 nleft nleft VSS VSS sg13_hv_nmos w=6u l=12u ng=1 ; long and narrow for output resistance at the top of the gate window
+XT3 pgate nleft VSS VSS sg13_hv_nmos w=12u l=12u ng=2 ; b = 2
+XT5 nright nright VSS VSS sg13_hv_nmos w=6u l=12u ng=1 ; same as xt4
+XT6 OUT nright VSS VSS sg13_hv_nmos w=12u l=12u ng=2 ; b = 2, output sink
 
 * pmos mirror to the output
-XT7 pgate pgate VDD VDD sg13_hv_pmos w=80u l=8u ng=4 ; w/l 10 keeps vsd,sat near 0.2 v at the top of the gate window, l 8 for output resistance
-XT8 OUT pgate VDD VDD sg13_hv_pmos w=80u l=8u ng=4 ; same as xt7
+XT7 pgate pgate VDD VDD sg13_hv_pmos w=40u l=4u ng=4 ; w/l 10 keeps vsd,sat near 0.2 v at the top of the gate window
+XT8 OUT pgate VDD VDD sg13_hv_pmos w=40u l=4u ng=4 ; same as xt7
 
 * disable
 XSO OUT EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 ; output to vdd while disabled
