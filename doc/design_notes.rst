@@ -116,12 +116,27 @@ T3 to T6 at 8 um length, T7 and T8 80 um / 8 um        50.5 dB
 T3 to T6 at 12 um length, T7 and T8 80 um / 8 um       51.0 dB
 =====================================================  ============
 
-Fix: T4 and T5 are 12 um / 12 um, T3 and T6 two such units, and T7 and T8
-80 um / 8 um in four fingers. The gain over the window is 56.1 dB at tt,
-60.2 dB at slow_cold and 51.0 dB at fast_hot (ota_gain, schematic). The
-larger mirror gates lower the amplifier's inner poles, and the phase margin
-at 0 mA fell from about 75 to 62 degrees at slow_cold and fast_hot (loop,
-schematic).
+The third change cost the loop dearly. The larger gates at nleft, nright
+and pgate lowered the amplifier's inner poles, the phase margin at 0 mA fell
+from 75.7 to 63.0 degrees (loop, slow_cold, schematic), and VOUT overshot to
+1.307 V during the wake-up at 0 mA (top, slow_cold, schematic), 13 mV inside
+the project's limit. Each half of the change was then tried alone in the
+gain testbench (lowest gain over the window, fast_hot) and the loop
+testbench (0 mA, slow_cold), and the NMOS width was halved (schematic):
+
+=====================================================  ============  ============
+Change from the first sizing                           Gain          Phase margin
+=====================================================  ============  ============
+T3 to T6 at 12 um / 12 um units, T7 and T8 unchanged   50.3 dB       67.2 deg
+T7 and T8 80 um / 8 um, T3 to T6 unchanged             49.1 dB       71.4 deg
+T3 to T6 at 6 um / 12 um units, T7 and T8 unchanged    51.5 dB       70.2 deg
+=====================================================  ============  ============
+
+The narrow unit gave more gain than the wide one, and cost less phase. Fix: T4 and T5 are 6 um / 12 um, T3 and T6 two such units, and T7 and
+T8 keep 40 um / 4 um. The gain over the window is 56.3 dB at tt, 59.8 dB at
+slow_cold and 51.5 dB at fast_hot (ota_gain, extracted ota_p), the phase
+margin at 0 mA 69.5 to 70.3 degrees over the three corners (loop, extracted
+core), and the wake-up peak at 0 mA at slow_cold 1.201 V (top, schematic).
 
 False BIAS_OK from the reference at a low supply
 ------------------------------------------------
@@ -491,3 +506,46 @@ in parts: the bias time-out counts only while VDD_OK is high
 (tests/sequencer.test, 50 us with VDD_OK low and EN high, no FAULT), and the
 pass device stays off until VDD_OK, BIAS_OK and both enables are high.
 
+
+Drawing the core
+----------------
+
+ota_p and ptat_ref are drawn by layout/ota_p.tcl and layout/ptat_ref.tcl on
+the PDK's Magic device generators. These failures were met while drawing
+them, each seen in Magic's own DRC, in the PDK's KLayout DRC or in the LVS
+of signoff.
+
+=================================================  ==================================================
+Failure and cause                                  Fix
+=================================================  ==================================================
+A plain Magic extraction of the written ptat_ref   The script patches the GDS in Tcl before it ends,
+GDS lost every rppd and rhigh. Magic wrote no      with 111/0 over every rppd and rhigh and 7/0 over
+EXTBlock (111/0) over the resistors and no nSD     every rhigh, each equal to the resistor's pSD box.
+(7/0) over rhigh.
+The generator's w is the width of one finger, so   The w=10u ng=2 units are drawn as w 5, nf 2.
+``w 10 nf 2`` extracted as 20 um.
+The generator's own vias left Metal2 pads below    The devices of ptat_ref are drawn without the
+the minimum area (M2.d) on the small devices of    generator's vias, and the script draws 0.4 um
+ptat_ref.                                          pads.
+The generator's port labels (D, G, S in every      The devices of ptat_ref are drawn with
+device cell) joined unrelated nets of ptat_ref     ``doports 0``.
+once the layout was flattened.
+Tie rows of ota_p ended 0.2 um short of the ring   The rows abut the ring, so the diffusions merge.
+(Act.b).
+VDD via stacks sat on the end of a tap's Metal1    The VDD trunk moved by 0.5 um.
+(V1.c).
+Two Via3 on the degen riser of ptat_ref were       The resistor input runs on the degen track.
+0.33 um apart (V3.b).
+A misplaced switch still gave a GDS, with Magic    The scripts stop without a GDS when Magic's DRC
+DRC errors in it.                                  count is not zero, and delete any old GDS first.
+Two slips in the GDS patch of ptat_ref: a hex      Fixed (``scan %lx``, ``Scc``).
+scan that Tcl's expr refused and a wrong record
+header format.
+=================================================  ==================================================
+
+The project's rule script (scripts/rules.tcl) grew the ties with KLayout's
+minkowski_sum at first, which took 28 to 36 s on an array of 800 standard
+cells. It now grows convex pieces of the ties with arcs of its own (8.6 s).
+Its first search for neighbours of a wide line reached twice the least
+space and missed the 0.59 um case of the 10 um class, so it searches three
+times the least space.

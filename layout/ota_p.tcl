@@ -138,6 +138,15 @@ proc trunk {net x rows {extra {}}} {
     rect m4 [expr {$x - 0.15}] $lo [expr {$x + 0.15}] $hi
 }
 
+# a row of units at a fixed pitch, each unit's drain, gate and source from the nets table
+proc unit_row {prefix type w l y row x0 pitch order nets} {
+    set i 0
+    foreach unit $order {
+        device ${prefix}_$i $type $w $l [expr {$x0 + $i * $pitch}] $y $row {*}[dict get $nets $unit]
+        incr i
+    }
+}
+
 proc paint_tracks {} {
     global track_y track_x
     set spans {}
@@ -177,38 +186,24 @@ if {[catch {
     # nmos loads and mirrors, ratio 2 by unit count
     set yn 8.0
     tracks n VSS 5.3 nleft 6.65 nright 8.0 pgate 9.35 OUT 10.7
-    set pitch 13.18
-    set i 0
-    foreach unit {D T3 T4 T3 T6 T5 T6 D} {
-        set x [expr {($i - 3.5) * $pitch}]
-        switch $unit {
-            D  {set nets {VSS VSS VSS}}
-            T3 {set nets {pgate nleft VSS}}
-            T4 {set nets {nleft nleft VSS}}
-            T5 {set nets {nright nright VSS}}
-            T6 {set nets {OUT nright VSS}}
-        }
-        device n_$i n 6 12 $x $yn n {*}$nets
-        incr i
+    unit_row n n 6 12 $yn n [expr {-3.5 * 13.18}] 13.18 {D T3 T4 T3 T6 T5 T6 D} {
+        D  {VSS VSS VSS}
+        T3 {pgate nleft VSS}
+        T4 {nleft nleft VSS}
+        T5 {nright nright VSS}
+        T6 {OUT nright VSS}
     }
 
     # input pair, common centroid over two rows
     # the pair has its own well on tail, so its dummies are tied to tail. A dummy
     # at VDD would forward-bias its p+ into that well.
-    set pitch 3.18
     foreach row {ip1 ip2} y {24.12 33.16} order {{D A B B A D} {D B A A B D}} {
         tracks $row tail [expr {$y - 2.4}] nleft [expr {$y - 1.2}] INN $y \
             INP [expr {$y + 1.2}] nright [expr {$y + 2.4}]
-        set i 0
-        foreach unit $order {
-            set x [expr {($i - 2.5) * $pitch}]
-            switch $unit {
-                D {set nets {tail tail tail}}
-                A {set nets {nleft INN tail}}
-                B {set nets {nright INP tail}}
-            }
-            device ${row}_$i p 7.5 2 $x $y $row {*}$nets
-            incr i
+        unit_row $row p 7.5 2 $y $row [expr {-2.5 * 3.18}] 3.18 $order {
+            D {tail tail tail}
+            A {nleft INN tail}
+            B {nright INP tail}
         }
     }
 
@@ -219,17 +214,10 @@ if {[catch {
     set xr 16.96
     tracks bias VSS [expr {$yb - 0.55}] IBIAS $yb nbias [expr {$yb + 0.55}] \
         tailgate $yb EN [expr {$yb + 1.52}]
-    set pitch 5.18
-    set i 0
-    foreach unit {D T9 T10 D} {
-        set x [expr {$xr + $i * $pitch}]
-        switch $unit {
-            D   {set nets {VSS VSS VSS}}
-            T9  {set nets {IBIAS IBIAS VSS}}
-            T10 {set nets {nbias IBIAS VSS}}
-        }
-        device bias_$i n 2 4 $x $yb bias {*}$nets
-        incr i
+    unit_row bias n 2 4 $yb bias $xr 5.18 {D T9 T10 D} {
+        D   {VSS VSS VSS}
+        T9  {IBIAS IBIAS VSS}
+        T10 {nbias IBIAS VSS}
     }
     device xsb n 1 0.5 35.93 [expr {$yb + 0.3}] bias tailgate EN nbias 0
 
@@ -237,16 +225,10 @@ if {[catch {
     foreach row {r1 r2} y {24.3 28.0} order {{D T12 T11 T12 D} {D T12 T12 T12 D}} {
         tracks $row VDD [expr {$y - 0.55}] tailgate $y tail [expr {$y + 0.55}] \
             EN [expr {$y + 0.72}]
-        set i 0
-        foreach unit $order {
-            set x [expr {$xr + $i * $pitch}]
-            switch $unit {
-                D   {set nets {VDD VDD VDD}}
-                T11 {set nets {tailgate tailgate VDD}}
-                T12 {set nets {tail tailgate VDD}}
-            }
-            device ${row}_$i p 2 4 $x $y $row {*}$nets
-            incr i
+        unit_row $row p 2 4 $y $row $xr 5.18 $order {
+            D   {VDD VDD VDD}
+            T11 {tailgate tailgate VDD}
+            T12 {tail tailgate VDD}
         }
     }
     device xst p 1 0.45 41.085 28.0 r2 tailgate EN VDD 0
@@ -254,17 +236,10 @@ if {[catch {
     # pmos mirror to the output, abba abba
     set yp 56.67
     tracks p VDD [expr {$yp - 3.0}] pgate $yp OUT [expr {$yp + 1.5}] EN [expr {$yp + 2.22}]
-    set pitch 5.18
-    set i 0
-    foreach unit {D A B B A A B B A D} {
-        set x [expr {($i - 4.5) * $pitch}]
-        switch $unit {
-            D {set nets {VDD VDD VDD}}
-            A {set nets {pgate pgate VDD}}
-            B {set nets {OUT pgate VDD}}
-        }
-        device p_$i p 10 4 $x $yp p {*}$nets
-        incr i
+    unit_row p p 10 4 $yp p [expr {-4.5 * 5.18}] 5.18 {D A B B A A B B A D} {
+        D {VDD VDD VDD}
+        A {pgate pgate VDD}
+        B {OUT pgate VDD}
     }
 
     # switches at the row ends, the one on OUT has its gate contact on the EN track
