@@ -549,3 +549,14 @@ cells. It now grows convex pieces of the ties with arcs of its own (8.6 s).
 Its first search for neighbours of a wide line reached twice the least
 space and missed the 0.59 um case of the 10 um class, so it searches three
 times the least space.
+
+The planted start-up fault after drawing
+----------------------------------------
+
+The planted fault ptat_startup was a patch to the schematic of ptat_ref. Once
+ptat_ref was drawn, every bench simulated its extracted layout, so the patch
+moved no row and the first clean-clone run with the extracted core failed its
+faults check. The patch now makes the same slip in the schematic and in
+layout/ptat_ref.tcl (xk1's drain on nbias), as a designer who draws to a wrong
+schematic would, and the fault rebuilds the layout. LVS still matches, and the
+bias testbench at tt misses bias_startup (the reference never starts).

@@ -18,50 +18,52 @@ arireg is a 1.20 V linear regulator for the switchable core domain of a low-powe
 
 ## Results
 
-Figures of the whole regulator from the schematics (sg13_hv devices with junction areas, cparasitic wire loads and 5 fF on every node), produced by `signoff run signoff/arireg.toml` in a clean-clone run of `.ci/run`. No block is drawn yet, so no figure comes from an extracted layout, and no real-number model exists yet.
+The error amplifier (ota_p, both instances) and the reference (ptat_ref) are drawn, and every bench that uses them simulates their netlists extracted from the layout (devices and wiring capacitance, Magic). The other blocks are schematics (sg13g2 devices with junction areas, cparasitic wire loads and 5 fF on every node). The figures below come from `signoff run signoff/arireg.toml` in a clean-clone run of `.ci/run`, with the core extracted in every row except the monitor rows, whose bench runs vdd_monitor alone as a schematic. No real-number model exists yet.
 
-Each figure is the worst over the three corners of the specification (tt: 3.3 V, 27 C, VDDL 1.20 V; slow_cold: ss, 3.0 V, -20 C, 1.08 V, wcs passives; fast_hot: ff, 3.6 V, 105 C, 1.32 V, bcs passives), with the corner that gave it, from the schematic netlists. Rows marked own are the project's own.
+Each figure is the worst over the three corners of the specification (tt: 3.3 V, 27 C, VDDL 1.20 V; slow_cold: ss, 3.0 V, -20 C, 1.08 V, wcs passives; fast_hot: ff, 3.6 V, 105 C, 1.32 V, bcs passives), with the corner that gave it. Rows marked own are the project's own.
 
-| Row | Limit | Result | Bench |
+| Row | Limit | Result | Bench, netlist |
 |---|---|---|---|
-| function_tt: VOUT error after power-good, 0 and 5 mA | at most 3 % | 0.081 % (5 mA) | top, tt |
-| function: the same at every corner | at most 3 % | 0.181 % (fast_hot, 0 mA) | top |
-| vout_0ma: VOUT at 0 mA, 30 mismatch samples, 3 sigma | 1.164 to 1.236 V | 1.191 to 1.214 V (fast_hot) | dcload |
-| vout_5ma: VOUT at 5 mA, 30 mismatch samples, 3 sigma | 1.164 to 1.236 V | 1.189 to 1.211 V (fast_hot) | dcload |
-| wake: EN to VOUT within 2 %, 5 mA | at most 10 us | 7.67 us (slow_cold) | top |
-| phase_margin, 0 and 5 mA | at least 45 deg | 75.6 deg (slow_cold, 0 mA) | loop |
-| quiescent current at 0 mA, VDD | at most 70 uA | 56.9 uA | top, tt |
-| sequencer current from VDDL, clock running (printed) | none | 11.4 uA at tt, 18.7 uA at fast_hot | top |
-| power_down current at 105 C, VDD and VDDL, CLK running in sleep | at most 2 uA | 1.82 uA (fast_hot, 1.79 uA of it from VDDL) | off |
-| load_regulation, 0 to 5 mA | at most 10 mV | 3.38 mV (fast_hot) | dcload |
-| gm_flatness, -20 to 105 C | at most 1.15 | 1.018 (fast_hot) | gm |
-| bias_startup, three cases | at most 2.0 us | 0.34 us (slow_cold) | bias |
-| wake_peak (own): VOUT peak during wake-up | at most 1.32 V | 1.202 V (fast_hot) | top |
-| pg_after_vout (own): lowest VOUT while PG is high | at least 1.14 V | 1.191 V (slow_cold, 5 mA) | top |
-| absent_peak (own): VOUT peak, VDDL absent, VDD to 3.6 V | at most 1.32 V | 0.385 V (slow_cold) | absent |
-| absent_current (own): supply current, VDDL absent | at most 2 uA | 0.41 uA (slow_cold) | absent |
-| ramp_peak (own): VOUT peak, 3 us VDD ramp with EN high | at most 1.32 V | 1.202 V (fast_hot) | dip |
-| trip_peak (own): VOUT peak, VDD 2 us at 2.64 V | at most 1.32 V | 1.202 V (fast_hot) | dip |
-| dip_peak (own): VOUT peak, VDD dip to 1.0 V and return in 1 us | at most 1.32 V | 1.202 V (fast_hot) | dip |
-| pg_after_vout_dip (own): lowest VOUT while PG is high, ramp and dips | at least 1.14 V | 1.180 V (slow_cold) | dip |
-| range_low and range_high (own): VDD 3.6 to 3.0 to 3.6 V at 0.05 V/us, 0 and 5 mA | 1.164 to 1.236 V | 1.179 to 1.220 V (slow_cold) | supplyslew |
-| load_ramp_low and load_ramp_high (own): 0 to 5 mA and back at 0.05 mA/us | 1.164 to 1.236 V | 1.181 to 1.223 V (slow_cold) | loadslew |
-| pg_drop (own): PG high with VOUT below 1.14 V, 100 ns load step and release | at most 1.0 us | 0.60 us (slow_cold, after the release) | loadstep |
-| VOUT through a 0 to 5 mA step and release in 100 ns (printed) | none | 0.654 V after the step, 1.666 V after the release, then 1.000 V (slow_cold) | loadstep |
-| monitor_fall (own): VDD_OK falling trip, 30 samples, 3 sigma | 2.65 to 2.85 V | 2.691 to 2.832 V (fast_hot) | monitor |
-| monitor_rise (own): VDD_OK rising trip, 30 samples, 3 sigma | 2.75 to 2.95 V | 2.759 to 2.906 V (slow_cold) | monitor |
-| monitor_safe (own): VDD_OK while disabled or below 2.5 V | at most 0.3 V | 0.037 V (fast_hot) | monitor |
-| monitor_start (own): enable to VDD_OK | at most 1 us | 0.72 us (slow_cold) | monitor |
-| wake_fast (stretch) | at most 3 us | 7.67 us (slow_cold), not met | top |
-| psrr (stretch), 100 kHz | at least 30 dB | 12.2 dB (slow_cold, 0 mA), not met | psrr |
+| function_tt: VOUT error after power-good, 0 and 5 mA | at most 3 % | 0.040 % (0 mA) | top at tt, extracted core |
+| function: the same at every corner | at most 3 % | 0.117 % (fast_hot, 0 mA) | top, extracted core |
+| vout_0ma: VOUT at 0 mA, 30 mismatch samples, 3 sigma | 1.164 to 1.236 V | 1.193 to 1.210 V (fast_hot) | dcload, extracted core |
+| vout_5ma: VOUT at 5 mA, 30 mismatch samples, 3 sigma | 1.164 to 1.236 V | 1.193 to 1.208 V (slow_cold) | dcload, extracted core |
+| wake: EN to VOUT within 2 %, 5 mA | at most 10 us | 7.50 us (slow_cold) | top, extracted core |
+| phase_margin, 0 and 5 mA | at least 45 deg | 69.5 deg (tt, 0 mA) | loop, extracted core |
+| quiescent current at 0 mA, VDD | at most 70 uA | 56.5 uA | top at tt, extracted core |
+| sequencer current from VDDL, clock running (printed) | none | 11.4 uA at tt, 18.6 uA at fast_hot | top, extracted core |
+| power_down current at 105 C, VDD and VDDL, CLK running in sleep | at most 2 uA | 1.82 uA (fast_hot, 1.79 uA of it from VDDL) | off, extracted core |
+| load_regulation, 0 to 5 mA | at most 10 mV | 2.06 mV (fast_hot) | dcload, extracted core |
+| gm_flatness, -20 to 105 C | at most 1.15 | 1.020 (slow_cold) | gm, extracted core |
+| bias_startup, three cases | at most 2.0 us | 0.42 us (slow_cold) | bias, extracted ptat_ref |
+| gain_window (own, ota_p alone): DC gain from VDD - 1.6 V to VDD - 0.45 V | at least 50 dB | 51.5 dB (fast_hot) | ota_gain, extracted ota_p |
+| startup (own, ptat_ref alone): enable to the current within 10 % | at most 2.0 us | 0.42 us (slow_cold) | ptat_start, extracted ptat_ref |
+| wake_peak (own): VOUT peak during wake-up | at most 1.32 V | 1.209 V (slow_cold, 0 mA) | top, extracted core |
+| pg_after_vout (own): lowest VOUT while PG is high | at least 1.14 V | 1.193 V (slow_cold, 5 mA) | top, extracted core |
+| absent_peak (own): VOUT peak, VDDL absent, VDD to 3.6 V | at most 1.32 V | 0.385 V (slow_cold) | absent, extracted core |
+| absent_current (own): supply current, VDDL absent | at most 2 uA | 0.41 uA (slow_cold) | absent, extracted core |
+| ramp_peak (own): VOUT peak, 3 us VDD ramp with EN high | at most 1.32 V | 1.206 V (slow_cold) | dip, extracted core |
+| trip_peak (own): VOUT peak, VDD 2 us at 2.64 V | at most 1.32 V | 1.201 V (fast_hot) | dip, extracted core |
+| dip_peak (own): VOUT peak, VDD dip to 1.0 V and return in 1 us | at most 1.32 V | 1.202 V (fast_hot) | dip, extracted core |
+| pg_after_vout_dip (own): lowest VOUT while PG is high, ramp and dips | at least 1.14 V | 1.180 V (slow_cold) | dip, extracted core |
+| range_low and range_high (own): VDD 3.6 to 3.0 to 3.6 V at 0.05 V/us, 0 and 5 mA | 1.164 to 1.236 V | 1.179 to 1.220 V (slow_cold) | supplyslew, extracted core |
+| load_ramp_low and load_ramp_high (own): 0 to 5 mA and back at 0.05 mA/us | 1.164 to 1.236 V | 1.180 to 1.224 V (slow_cold) | loadslew, extracted core |
+| pg_drop (own): PG high with VOUT below 1.14 V, 100 ns load step and release | at most 1.0 us | 0.74 us (slow_cold) | loadstep, extracted core |
+| VOUT through a 0 to 5 mA step and release in 100 ns (printed) | none | 0.597 V after the step, 1.713 V after the release (fast_hot), then 0.980 V (slow_cold) | loadstep, extracted core |
+| monitor_fall (own): VDD_OK falling trip, 30 samples, 3 sigma | 2.65 to 2.85 V | 2.691 to 2.832 V (fast_hot) | monitor, schematic |
+| monitor_rise (own): VDD_OK rising trip, 30 samples, 3 sigma | 2.75 to 2.95 V | 2.759 to 2.906 V (slow_cold) | monitor, schematic |
+| monitor_safe (own): VDD_OK while disabled or below 2.5 V | at most 0.3 V | 0.037 V (fast_hot) | monitor, schematic |
+| monitor_start (own): enable to VDD_OK | at most 1 us | 0.72 us (slow_cold) | monitor, schematic |
+| wake_fast (stretch) | at most 3 us | 7.50 us (slow_cold), not met | top, extracted core |
+| psrr (stretch), 100 kHz | at least 30 dB | 12.0 dB (slow_cold, 0 mA), not met | psrr, extracted core |
 
 The real-number model and the sequencer's logic bench, reset test and OpenROAD flow are not built yet, so their rows (model_agreement, logic_bench, logic_reset, logic_routed, logic_setup, logic_hold) have no figure and stand on the pending list, with the other open items.
 
 The two stretch rows are out of reach with a Miller-compensated loop and gate nothing: PSRR at 100 kHz is about 1 / (1 + f_u / 100 kHz), and a wake-up within 3 us would need the sequencer's waits and the Miller slew to fit in under 1 us.
 
-The clean-clone run of `.ci/run` ended SIGNOFF OPEN: 28 of the 34 rows were met and the six others (model and logic) are not built. Two such runs took 32 and 36 minutes, and 169 and 188 CPU-minutes, on 8 cores (the second with other simulations sharing the machine), most of it in the clocked whole-regulator transients and in attempts that ngspice stopped.
+The clean-clone run of `.ci/run` with the extracted core took 43 minutes and 210 CPU-minutes on 8 cores, with other simulations sharing the machine, most of it in the clocked whole-regulator transients and in attempts that ngspice stopped. ota_p and ptat_ref each end SIGNOFF PASS in their own configurations (DRC, LVS, extraction and their row at the three corners).
 
-Each block's shortest bench was also run once at the crossings of the ranges (ss at 105 C and 3.0 V, ff at -20 C and 3.6 V, ff at 105 C and 3.0 V, ss with bcs passives, ff with wcs passives) by `make crossings`. Every row was met there except the stretch row wake_fast (see the corner-crossings page in doc/).
+Each block's shortest bench was also run once at the crossings of the ranges (ss at 105 C and 3.0 V, ff at -20 C and 3.6 V, ff at 105 C and 3.0 V, ss with bcs passives, ff with wcs passives) by `make crossings`, before the core was drawn and before the error amplifier's mirrors were lengthened (schematic). Every row was met there except the stretch row wake_fast (see the corner-crossings page in doc/).
 
 ## Operation
 
@@ -77,10 +79,10 @@ Conditions of use beyond the specification's rows:
 
 | Condition | Value | Run that holds it |
 |---|---|---|
-| VDD slew above the monitor's trip, for VOUT within 3 % and a truthful PG, 0 mA | at most 0.05 V/us | supplyslew and dip, every corner, schematic |
-| load slew, 0 to 5 mA and back, for VOUT within 3 % | at most 0.05 mA/us (5 mA in 100 us) | loadslew, every corner, schematic |
+| VDD slew above the monitor's trip, for VOUT within 3 % and a truthful PG, 0 mA | at most 0.05 V/us | supplyslew and dip, every corner, extracted core |
+| load slew, 0 to 5 mA and back, for VOUT within 3 % | at most 0.05 mA/us (5 mA in 100 us) | loadslew, every corner, extracted core |
 | VREF | valid before EN rises; with VREF at 0 V the monitor reads VDD as good | a review deck of the monitor alone, every corner, schematic (not a project bench) |
-| power-good response to a 100 ns load step | PG falls within 1 us of VOUT leaving 1.14 V (0.60 us worst) | loadstep, slow_cold, schematic |
+| power-good response to a 100 ns load step | PG falls within 1 us of VOUT leaving 1.14 V (0.74 us worst) | loadstep, slow_cold, extracted core |
 
 | Port | Domain | Direction | Function |
 |---|---|---|---|
