@@ -62,3 +62,13 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	test -s $@
+
+# the sequencer through the stock OpenROAD flow, also run by signoff as the flow bench
+.PHONY: flow
+flow:
+	tclsh flow/run.tcl
+
+# the datasheet's curves, from the testbenches at tt
+.PHONY: plots
+plots: build
+	tclsh scripts/plots.tcl doc

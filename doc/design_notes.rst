@@ -560,3 +560,53 @@ faults check. The patch now makes the same slip in the schematic and in
 layout/ptat_ref.tcl (xk1's drain on nbias), as a designer who draws to a wrong
 schematic would, and the fault rebuilds the layout. LVS still matches, and the
 bias testbench at tt misses bias_startup (the reference never starts).
+
+First maximum step of the long clocked testbenches
+--------------------------------------------------
+
+In the two clean-clone runs before the model was added, the dip testbench
+stopped at a clock edge in its first attempt (10 ns maximum step) in all six
+of its runs, between 16 us and 24 us of simulated time, and loadstep in four
+of six. The repeated attempts with 7 ns completed in five of six and three
+of four runs. Each stop cost 9 to 15 minutes of one core. The two testbenches
+now start with 7 ns and keep 10 ns as a later attempt. top, off and absent
+stopped in one of their 24 runs and keep their first step.
+
+Real-number model, sequencer testbench and flow
+-----------------------------------------------
+
+=================================================  ==================================================
+Failure and cause                                  Fix
+=================================================  ==================================================
+FAULT stayed unknown in the model's Icarus run.    The model passes EN and RST_N to the sequencer
+With EN low from time zero the sequencer's         1 ps late.
+flip-flops never saw a falling clear edge.
+The loop's phase margin at 5 mA is 97 to 105       The model takes any margin above 89 degrees as 89,
+degrees (the Miller zero), and the two-pole        which settles as a single pole at f_u.
+equation then gave a negative second pole.
+The pass device's gate capacitance came out at     The deck holds the gate at VDD and reads only the
+-139 pF at fast_hot: the hot pass device           imaginary part; the bench refuses a capacitance
+conducts in weak inversion with the gate at        that is not positive.
+VDD - 0.3 V, and its transconductance entered
+the measured current.
+ngspice's wrdata wrote into the project's root.    ngspice runs inside the run's folder.
+A recovered "singular matrix" warning of the       The bench fails on error lines, "timestep too
+reference deck at slow_cold was counted as a       small", the exit status and missing outputs only.
+failure.
+A planted fault with four Miller plates was not    The planted fault has one plate in place of two,
+caught with a figure: at slow_cold the wake-up     and a row of the project's own bounds the
+left the transistor bench's window, so the run     unity-gain frequency that the model measures
+failed instead of missing a row.                   (0.45 MHz at slow_cold, the plan's bound).
+Tests of the bench helpers found four silent       Each now fails: a vector the wave file lacks, a
+answers: a missing wave column read as empty, a    time outside the wave, a figure printed twice,
+sweep starting above the balance point gave a      and a log with counts but no check.
+gm of zero, a figure printed twice kept its
+last value, and a sequencer log with its counts
+and no check passed.
+The flow stopped in the power grid (PDN-0185) at   CORE_UTILIZATION is 50 %.
+60 % utilisation: the core was narrower than the
+stock grid's TopMetal2 strap offset.
+The flow platform's Liberty files are an older     Every Liberty file of the flow comes from the
+revision with other footprint names than the       PDK, as for scripts/synth_sequencer.tcl.
+PDK's.
+=================================================  ==================================================

@@ -11,19 +11,7 @@ namespace eval sweep {
     variable running 0
     variable results {}
     variable output
-}
-
-proc sweep::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc sweep::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    namespace import ::files::read_file ::files::write_file
 }
 
 # job file

@@ -10,21 +10,11 @@
 # --options adds one .option line to every attempt, for example the looser
 # tolerances under which the sequencer's clock edges run twice as fast.
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval tran_bench {
     variable default_steps {10n 10n:gear 7n 7n:gear 5n 5n:gear 3n 3n:gear}
-}
-
-proc tran_bench::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc tran_bench::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    namespace import ::files::read_file ::files::write_file
 }
 
 # the deck with absolute include paths and its maximum step set; the cells

@@ -18,7 +18,7 @@ arireg is a 1.20 V linear regulator for the switchable core domain of a low-powe
 
 ## Results
 
-The error amplifier (ota_p, both instances) and the reference (ptat_ref) are drawn, and every bench that uses them simulates their netlists extracted from the layout (devices and wiring capacitance, Magic). The other blocks are schematics (sg13g2 devices with junction areas, cparasitic wire loads and 5 fF on every node). The figures below come from `signoff run signoff/arireg.toml` in a clean-clone run of `.ci/run`, with the core extracted in every row except the monitor rows, whose bench runs vdd_monitor alone as a schematic. No real-number model exists yet.
+The error amplifier (ota_p, both instances) and the reference (ptat_ref) are drawn, and every bench that uses them simulates their netlists extracted from the layout (devices and wiring capacitance, Magic). The other blocks are schematics (sg13g2 devices with junction areas, cparasitic wire loads and 5 fF on every node). The figures below come from `signoff run signoff/arireg.toml` in a clean-clone run of `.ci/run`, with the core extracted in every row except the monitor rows, whose bench runs vdd_monitor alone as a schematic, and the logic rows, which run the RTL in Icarus and the routed sequencer in OpenSTA.
 
 Each figure is the worst over the three corners of the specification (tt: 3.3 V, 27 C, VDDL 1.20 V; slow_cold: ss, 3.0 V, -20 C, 1.08 V, wcs passives; fast_hot: ff, 3.6 V, 105 C, 1.32 V, bcs passives), with the corner that gave it. Rows marked own are the project's own.
 
@@ -54,10 +54,13 @@ Each figure is the worst over the three corners of the specification (tt: 3.3 V,
 | monitor_rise (own): VDD_OK rising trip, 30 samples, 3 sigma | 2.75 to 2.95 V | 2.759 to 2.906 V (slow_cold) | monitor, schematic |
 | monitor_safe (own): VDD_OK while disabled or below 2.5 V | at most 0.3 V | 0.037 V (fast_hot) | monitor, schematic |
 | monitor_start (own): enable to VDD_OK | at most 1 us | 0.72 us (slow_cold) | monitor, schematic |
+| model_agreement: wake-up of the real-number model against the transistors, 5 mA | at most 15 % | 0.78 % (fast_hot: 4.47 us model, 4.51 us transistors) | model, model and extracted core |
+| model_unity_gain (own): loop unity-gain frequency at 5 mA that the model takes, slow_cold | at most 0.45 MHz | 0.420 MHz | model, extracted core |
+| logic_bench and logic_reset: failures and unknown outputs of the sequencer's bench | 0 | 0 and 0 | seqbench, RTL and model in Icarus |
+| logic_routed: routing violations | 0 | 0 | flow, routed sequencer |
+| logic_setup and logic_hold: slack at the slow and fast corners, 5 % derate | at least 0 ns | 78.39 ns setup, 0.12 ns hold | flow, routed sequencer in OpenSTA |
 | wake_fast (stretch) | at most 3 us | 7.50 us (slow_cold), not met | top, extracted core |
 | psrr (stretch), 100 kHz | at least 30 dB | 12.0 dB (slow_cold, 0 mA), not met | psrr, extracted core |
-
-The real-number model and the sequencer's logic bench, reset test and OpenROAD flow are not built yet, so their rows (model_agreement, logic_bench, logic_reset, logic_routed, logic_setup, logic_hold) have no figure and stand on the pending list, with the other open items.
 
 The two stretch rows are out of reach with a Miller-compensated loop and gate nothing: PSRR at 100 kHz is about 1 / (1 + f_u / 100 kHz), and a wake-up within 3 us would need the sequencer's waits and the Miller slew to fit in under 1 us.
 
@@ -113,6 +116,12 @@ Conditions of use beyond the specification's rows:
 | benches/ | ngspice testbenches, one for each figure group |
 | scripts/rules.tcl | the project's own measurement of LU.b and the wide-metal spacing rules on a GDS, with KLayout |
 | scripts/layout_png.tcl | writes the layout pictures in doc/ |
+| model/arireg_model.sv | real-number SystemVerilog model of the regulator, with the sequencer's RTL inside |
+| benches/model.tcl, benches/model/ | model bench: block simulations for the model's parameters, the model in Icarus and the transistors' wake-up at the same corner |
+| benches/seqbench.tcl, benches/seqbench/ | the sequencer's self-checking Icarus testbench and reset test around the model |
+| flow/ | the sequencer through the PDK's stock OpenROAD flow (slow and fast corners, 5 % derate, 10 MHz) |
+| scripts/settle.tcl | reads ngspice wrdata and print output and measures edges and settling |
+| scripts/plots.tcl | writes the datasheet's curves from the testbenches at tt with gnuplot |
 | sweeps/ | job lists of the runs outside CI (corner crossings, slow supply ramp) |
 
 ## Layout
@@ -143,6 +152,11 @@ make             # builds the sequencer and runs the whole regulator at the typi
 make test        # Tcl and Icarus tests, then signoff run on every configuration in signoff/
 make crossings   # each block's shortest bench at the crossings of the ranges, outside CI
 make slow-ramp   # the whole regulator on a 1 ms VDD ramp with EN high, outside CI (hours)
+make layout      # the GDS of ota_p and ptat_ref
+make rules       # the project's measurement of LU.b and the wide-metal spacing on both layouts
+make flow        # the sequencer through the OpenROAD flow into build/flow
+make pictures    # the layout pictures in doc/
+make plots       # the datasheet's curves in doc/, from the testbenches at tt (needs gnuplot)
 ```
 
 `.ci/run` installs the Debian packages it needs, builds everything, prints signoff/pending, runs `make test` and prints its wall and CPU time.
@@ -151,6 +165,7 @@ make slow-ramp   # the whole regulator on a 1 ms VDD ramp with EN high, outside 
 
 All are in doc/.
 
+- Datasheet: pins, operating conditions, every figure of the specification with its run and margin, the main curves, the supply currents, the real-number model and the changes from the 5 V sizing of the reused OTA.
 - Design review: the findings of the reviews of the plan, of the first cut and of the repairs, each with the run that covers it.
 - Design notes: the design failures met so far, with cause and fix.
 - Corner crossings and slow supply ramp: the runs outside CI, written by scripts/sweep.tcl.
