@@ -1,0 +1,515 @@
+arireg datasheet
+================
+
+arireg is a 1.20 V linear regulator for the switchable core domain of a
+low-power microcontroller on IHP SG13G2. It runs from a 3.0 to 3.6 V supply
+(VDD) over -20 to 105 C, delivers 0 to 5 mA, and is switched off in deep
+sleep. A sg13_hv PMOS pass device is driven by a symmetric P-input OTA that
+is biased from a self-biased PTAT reference, so that the amplifier's
+transconductance stays flat over temperature. A second instance of the same
+OTA is the power-good comparator. A supply monitor keeps the pass device off
+while VDD is below its range. A sequencer on the 1.2 V logic supply (VDDL)
+brings the blocks up in order and reports power-good (PG) and a fault.
+
+Every figure in this datasheet comes from SG13G2 simulations in ngspice. A
+figure names the testbench, the corner and the netlist that gave it. The
+error amplifier and the reference are drawn, and their extracted netlists
+(devices and wiring capacitance) are simulated wherever they appear. The
+supply monitor, pass stage, divider, level shifters and the sequencer are
+schematics, the sequencer as the transistor netlists of its synthesised
+standard cells.
+
+Block diagram
+-------------
+
+::
+
+     VDDL side                         VDD side
+                                                     ibias_ea                 gate
+     EN, CLK,  +-----------+ en_bias  +-------+     +----------+ ------> +--------+ ------> +-------------+
+     RST_N --->| sequencer | en_amp   | ls_up |---->| ptat_ref |         | ota_p  |         | pass_stage  |--+--> VOUT
+               |           |--------->|  x3   |     |          |         |  error |<- vfb   | interlock   |  |
+     PG    <---|           | en_pass  +-------+     +----------+         |  amp   |<- VREF  | Cc, Rz      |  |
+     FAULT <---|           |                           |    | bias_ok    +--------+         | Cout 100 pF |  |
+               |           |<- bias_ok  +---------+    |    +-----------------------------> +-------------+  |
+               |           |<- vdd_ok   | ls_down |<---+ ibias_pg                                            |
+               |           |<- vout_low-|   x3    |<-- ota_p comparator <-- vpg ---- divider <--------------+
+               +-----------+            +---------+      (VREF at INP)                vfb, vpg
+                                             ^
+                                             +------ vdd_monitor (VDD tap against VREF)
+
+Pins
+----
+
+=====  ================  =========  =================================================================
+Pin    Domain            Direction  Function
+=====  ================  =========  =================================================================
+VDD    3.0 to 3.6 V      supply     analog supply, pass device source
+VDDL   1.08 to 1.32 V    supply     logic supply of the sequencer and the level shifters
+VSS    0 V               supply     ground
+VREF   0.600 V           input      reference from the system, valid before EN rises
+EN     VDDL              input      high to run, low for deep sleep
+CLK    VDDL              input      10 MHz clock, may run in deep sleep
+RST_N  VDDL              input      asynchronous reset of the sequencer, active low
+VOUT   1.20 V            output     regulated core supply, 0 to 5 mA, 100 pF on chip
+PG     VDDL              output     power-good
+FAULT  VDDL              output     BIAS_OK not within 40 clocks while VDD is in range, or power-good
+                                    not within 100 clocks; cleared by EN low
+=====  ================  =========  =================================================================
+
+Operating conditions
+--------------------
+
+==========================  ==============================  ===========================================
+Condition                   Range                           Note
+==========================  ==============================  ===========================================
+VDD                         3.0 to 3.6 V                    VDD_OK falls near 2.76 V and rises near 2.84 V
+VDDL                        1.08 to 1.32 V                  may be absent while VDD is up
+temperature                 -20 to 105 C
+load                        0 to 5 mA
+load slew                   at most 0.05 mA/us              for VOUT within 3 % (loadslew)
+VDD slew                    at most 0.05 V/us               above the monitor's trip, for VOUT within
+                                                            3 % and a truthful PG (supplyslew, dip)
+==========================  ==============================  ===========================================
+
+The corners of the specification are tt (tt, 3.3 V, 27 C, VDDL 1.20 V),
+slow_cold (ss, 3.0 V, -20 C, VDDL 1.08 V, wcs passives) and fast_hot (ff,
+3.6 V, 105 C, VDDL 1.32 V, bcs passives).
+
+Operation
+---------
+
+With EN low every block is off and the sequencer's clock is gated, so deep
+sleep draws leakage only, whether or not CLK runs. When EN rises the
+sequencer enables the reference and the supply monitor, waits until BIAS_OK
+and VDD_OK have held for 12 synchronised clocks, enables both OTAs, and 5
+clocks later releases the pass device. The error amplifier pulls the pass
+gate down from VDD, and the loop takes VOUT to twice VREF. PG is asserted
+after the comparator has reported VOUT above 95 % of 1.20 V on 4 consecutive
+clocks, and falls after 2 samples of VOUT low, or at once when BIAS_OK or
+VDD_OK falls. The pass stage holds its gate at VDD unless both enables,
+BIAS_OK and VDD_OK are high, so VOUT stays off while VDD is below its range
+and while VDDL is absent.
+
+Electrical characteristics
+--------------------------
+
+Each result is the worst over the three corners, with the corner and the
+netlist of the run (clean-clone run of the project's CI, ``signoff run
+signoff/arireg.toml``). Extracted core means ota_p and ptat_ref extracted
+from their layouts and the other blocks as schematics. The margin is the
+distance from the result to the limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 20 10 22
+
+   * - Row of the specification
+     - Limit
+     - Result (worst corner)
+     - Margin
+     - Run (bench, netlist)
+   * - function_tt: VOUT error after power-good, 0 and 5 mA
+     - at most 3 %
+     - 0.040 % (tt, 0 mA)
+     - 2.96 %
+     - top at tt, extracted core
+   * - function: the same at every corner
+     - at most 3 %
+     - 0.117 % (fast_hot, 0 mA)
+     - 2.88 %
+     - top, extracted core
+   * - vout_0ma: VOUT at 0 mA, 3 sigma of 30 mismatch samples
+     - 1.164 to 1.236 V
+     - 1.193 to 1.210 V (fast_hot)
+     - 26 mV
+     - dcload, extracted core
+   * - vout_5ma: VOUT at 5 mA, 3 sigma of 30 mismatch samples
+     - 1.164 to 1.236 V
+     - 1.193 to 1.208 V (slow_cold)
+     - 28 mV
+     - dcload, extracted core
+   * - wake: EN to VOUT within 2 %, 5 mA
+     - at most 10 us
+     - 7.50 us (slow_cold)
+     - 2.50 us
+     - top, extracted core
+   * - phase_margin, 0 and 5 mA
+     - at least 45 deg
+     - 69.5 deg (tt, 0 mA)
+     - 24.5 deg
+     - loop, extracted core
+   * - quiescent: VDD current at 0 mA, divider included, tt
+     - at most 70 uA
+     - 56.5 uA
+     - 13.5 uA
+     - top at tt, extracted core
+   * - power_down: VDD and VDDL current at 105 C, CLK running
+     - at most 2 uA
+     - 1.82 uA (fast_hot)
+     - 0.18 uA
+     - off, extracted core
+   * - load_regulation: VOUT change from 0 to 5 mA
+     - at most 10 mV
+     - 2.06 mV (fast_hot)
+     - 7.94 mV
+     - dcload, extracted core
+   * - gm_flatness: error amplifier gm max/min, -20 to 105 C
+     - at most 1.15
+     - 1.020 (slow_cold)
+     - 0.130
+     - gm, extracted core
+   * - bias_startup: enable or supply ramp to 90 % of the final current
+     - at most 2.0 us
+     - 0.42 us (slow_cold)
+     - 1.58 us
+     - bias, extracted ptat_ref
+   * - model_agreement: wake-up of the model against the transistors, 5 mA
+     - at most 15 %
+     - 0.78 % (fast_hot)
+     - 14.2 %
+     - model, model and extracted core
+   * - logic_bench: failures of the sequencer's bench
+     - 0
+     - 0
+     - none
+     - seqbench, RTL and model in Icarus
+   * - logic_reset: unknown outputs after reset
+     - 0
+     - 0
+     - none
+     - seqbench, RTL and model in Icarus
+   * - logic_routed: routing violations
+     - 0
+     - 0
+     - none
+     - flow, routed sequencer
+   * - logic_setup: setup slack, slow corner, 5 % derate
+     - at least 0 ns
+     - 78.39 ns
+     - 78.39 ns
+     - flow, routed sequencer
+   * - logic_hold: hold slack, fast corner, 5 % derate
+     - at least 0 ns
+     - 0.12 ns
+     - 0.12 ns
+     - flow, routed sequencer
+   * - wake_fast (stretch): EN to VOUT within 2 %, 5 mA
+     - at most 3 us
+     - 7.50 us (slow_cold), missed
+     - -4.50 us
+     - top, extracted core
+   * - psrr (stretch): supply rejection at 100 kHz, 0 and 5 mA
+     - at least 30 dB
+     - 12.0 dB (slow_cold, 0 mA), missed
+     - -18.0 dB
+     - psrr, extracted core
+
+The project adds rows of its own for the conditions that a processor's
+supply imposes: supply ramps and dips, load slews, VDDL absent and the
+power-good timing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 20 10 22
+
+   * - Row of the project's own
+     - Limit
+     - Result (worst corner)
+     - Margin
+     - Run (bench, netlist)
+   * - gain_window: ota_p DC gain from VDD - 1.6 V to VDD - 0.45 V
+     - at least 50 dB
+     - 51.5 dB (fast_hot)
+     - 1.5 dB
+     - ota_gain, extracted ota_p
+   * - startup: ptat_ref enable to the current within 10 %
+     - at most 2.0 us
+     - 0.42 us (slow_cold)
+     - 1.58 us
+     - ptat_start, extracted ptat_ref
+   * - model_unity_gain: loop unity-gain frequency at 5 mA, slow_cold
+     - at most 0.45 MHz
+     - 0.420 MHz
+     - 0.030 MHz
+     - model, extracted core
+   * - wake_peak: VOUT peak during wake-up
+     - at most 1.32 V
+     - 1.209 V (slow_cold, 0 mA)
+     - 111 mV
+     - top, extracted core
+   * - pg_after_vout: lowest VOUT while PG is high
+     - at least 1.14 V
+     - 1.193 V (slow_cold, 5 mA)
+     - 53 mV
+     - top, extracted core
+   * - absent_peak: VOUT peak with VDDL absent, VDD to 3.6 V
+     - at most 1.32 V
+     - 0.385 V (slow_cold)
+     - 0.935 V
+     - absent, extracted core
+   * - absent_current: supply current with VDDL absent
+     - at most 2 uA
+     - 0.41 uA (slow_cold)
+     - 1.59 uA
+     - absent, extracted core
+   * - ramp_peak: VOUT peak, 3 us VDD ramp with EN high
+     - at most 1.32 V
+     - 1.206 V (slow_cold)
+     - 114 mV
+     - dip, extracted core
+   * - trip_peak: VOUT peak, VDD 2 us just below the monitor's trip
+     - at most 1.32 V
+     - 1.201 V (fast_hot)
+     - 119 mV
+     - dip, extracted core
+   * - dip_peak: VOUT peak, VDD dip to 1.0 V and return in 1 us
+     - at most 1.32 V
+     - 1.202 V (fast_hot)
+     - 118 mV
+     - dip, extracted core
+   * - pg_after_vout_dip: lowest VOUT while PG is high, ramp and dips
+     - at least 1.14 V
+     - 1.180 V (slow_cold)
+     - 40 mV
+     - dip, extracted core
+   * - range_low, range_high: VDD 3.6 to 3.0 to 3.6 V at 0.05 V/us
+     - 1.164 to 1.236 V
+     - 1.179 to 1.220 V (slow_cold)
+     - 15 mV
+     - supplyslew, extracted core
+   * - load_ramp_low, load_ramp_high: 0 to 5 mA and back at 0.05 mA/us
+     - 1.164 to 1.236 V
+     - 1.180 to 1.224 V (slow_cold)
+     - 12 mV
+     - loadslew, extracted core
+   * - pg_drop: PG high with VOUT below 1.14 V, 100 ns load step and release
+     - at most 1.0 us
+     - 0.74 us (slow_cold)
+     - 0.26 us
+     - loadstep, extracted core
+   * - monitor_fall: VDD_OK falling trip, 3 sigma of 30 samples
+     - 2.65 to 2.85 V
+     - 2.691 to 2.832 V (fast_hot)
+     - 18 mV
+     - monitor, schematic
+   * - monitor_rise: VDD_OK rising trip, 3 sigma of 30 samples
+     - 2.75 to 2.95 V
+     - 2.759 to 2.906 V (slow_cold)
+     - 9 mV
+     - monitor, schematic
+   * - monitor_safe: VDD_OK while disabled or below 2.5 V
+     - at most 0.3 V
+     - 0.037 V (fast_hot)
+     - 0.263 V
+     - monitor, schematic
+   * - monitor_start: enable to VDD_OK
+     - at most 1 us
+     - 0.72 us (slow_cold)
+     - 0.28 us
+     - monitor, schematic
+
+Curves
+------
+
+.. figure:: wake.png
+
+   VOUT and PG from EN at 1 us, 5 mA, tt, extracted core (top).
+
+.. figure:: loadstep.png
+
+   A 0 to 5 mA load step at 10 us and its release at 14 us, each in 100 ns,
+   tt, extracted core (loadstep). This step is faster than the stated load
+   slew, and VOUT leaves the 3 % band; PG falls within 1 us.
+
+.. figure:: loop.png
+
+   Loop gain at 0 and 5 mA, tt, extracted core (loop).
+
+.. figure:: gm.png
+
+   Error amplifier transconductance from -20 to 105 C, biased by ptat_ref,
+   tt, extracted core (gm).
+
+.. figure:: ota_p_layout.png
+
+   ota_p as drawn by layout/ota_p.tcl, 7946 um2.
+
+.. figure:: ptat_ref_layout.png
+
+   ptat_ref as drawn by layout/ptat_ref.tcl, 8984 um2.
+
+Supply currents
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Current (top, off and absent, extracted core)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - VDD at 0 mA, running, divider included
+     - 56.5 uA
+     - 40.0 uA
+     - 89.7 uA
+   * - VDDL, running, 10 MHz clock
+     - 11.4 uA
+     - 9.6 uA
+     - 18.6 uA
+   * - VDD and VDDL asleep at 105 C, CLK running
+     - 0.50 uA
+     - 0.26 uA
+     - 1.82 uA
+   * - of which VDDL
+     - 0.50 uA
+     - 0.26 uA
+     - 1.79 uA
+   * - VDD and VDDL at 105 C after EN fell, CLK stopped
+     - 0.55 uA
+     - 0.54 uA
+     - 1.48 uA
+
+The sleep currents are taken at 105 C at every corner. Nearly all of the
+sleep current is leakage of the sequencer's standard cells on VDDL, largest
+at the ff process and 1.32 V. The quiescent current at fast_hot is above the
+specification's 70 uA, which holds at the typical corner only. With VDDL
+absent and VDD at 3.6 V the regulator draws at most 0.41 uA (absent,
+slow_cold).
+
+Stretch goals
+-------------
+
+Two rows of the specification are stretch goals, printed and not binding.
+Both are missed and are out of reach with this architecture.
+
+A Miller-compensated loop rejects supply ripple only up to its unity-gain
+frequency. Above it the pass device's gate follows VOUT's reference rather
+than VDD, and the rejection at a frequency f is about 1 + f_u / f. With f_u
+near 0.36 MHz at 0 mA and slow_cold (loop, extracted core) the rejection at
+100 kHz is about 1 + 3.6, 13 dB, against the 30 dB goal (psrr gives 12.0 dB).
+30 dB would need f_u near 3 MHz, above the pass device's second pole at
+about 0.8 MHz at 0 mA.
+
+The wake-up goal of 3 us leaves no room for the sequence itself. At
+slow_cold the reference and monitor need about 0.7 us, the sequencer's waits
+from EN to en_amp are about 21 clocks (2.1 us), and the amplifier slews the
+gate by about 1.3 V with 7 uA into the 12 pF of the Miller capacitor and the
+gate (about 2.2 us) before the loop settles to 2 %. The result is 7.50 us at 5 mA (top, extracted core).
+
+Real-number model
+-----------------
+
+model/arireg_model.sv is a real-number SystemVerilog model of arireg with the
+ports of the regulator (supplies and VREF as real, ILOAD as the load current)
+for the chip team's simulations of the processor. The sequencer's RTL runs
+inside it. Its parameters come from block simulations at the corner, which
+the model bench (benches/model.tcl) runs on the same netlists before it
+compares the model's wake-up with the transistors'.
+
+The model bench prints every parameter it measured. The main ones, and
+the wake-up of the model against the transistors at 5 mA, are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model bench)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - reference start-up, enable to BIAS_OK (model)
+     - 0.13 us
+     - 0.14 us
+     - 0.13 us
+   * - amplifier gm at balance (model)
+     - 70.5 uS
+     - 60.2 uS
+     - 82.6 uS
+   * - amplifier output current limit (model)
+     - 10.3 uA
+     - 7.1 uA
+     - 12.6 uA
+   * - Miller capacitor (model)
+     - 10.8 pF
+     - 11.9 pF
+     - 9.8 pF
+   * - loop unity-gain frequency at 5 mA (model)
+     - 0.544 MHz
+     - 0.420 MHz
+     - 0.711 MHz
+   * - pass device source-gate voltage at 0 and 5 mA (model)
+     - 0.57 and 1.19 V
+     - 0.68 and 1.28 V
+     - 0.43 and 1.09 V
+   * - comparator delay (model)
+     - 0.37 us
+     - 0.44 us
+     - 0.32 us
+   * - wake-up, model
+     - 5.42 us
+     - 7.55 us
+     - 4.47 us
+   * - wake-up, transistors (extracted core)
+     - 5.43 us
+     - 7.49 us
+     - 4.51 us
+   * - wake_error_pct
+     - 0.12 %
+     - 0.71 %
+     - 0.78 %
+
+A slip in the circuit moves the model with it, because the parameters are
+measured again at every run. The planted fault with one Miller plate in
+place of two doubles the unity-gain frequency that the model takes, to
+0.81 MHz at slow_cold.
+
+Changes from the 5 V sizing of the reused OTA
+---------------------------------------------
+
+The error amplifier and the comparator follow the symmetric P-input OTA of
+the reuse library (Optimised, reusable OTA circuits, section IV.A, Figure 1
+and Tables 1 and 2): the input pair T1 and T2, NMOS loads and mirrors T3 to
+T6 with the mirror ratio B, the PMOS mirror T7 and T8, and the bias mirrors
+T9 to T12 fed by a pull-up bias current (section II). The library's sizing
+was made for a 5 V automotive process, and every size was chosen again on
+sg13_hv devices.
+
+=======  ===========================  ===========================  ===================================================
+Device   Library sizing (5 V)         arireg (SG13G2)              Reason
+=======  ===========================  ===========================  ===================================================
+T1, T2   30 um / 5 um, two devices    30 um / 2 um, four fingers   moderate inversion at 2.5 uA per side (gm/ID near
+                                                                   13 at 27 C, 15 at -20 C) for a flat gm with the
+                                                                   PTAT bias
+T4, T5   8 um / 22 um                 6 um / 12 um                 22 um would put the mirror pole near the loop's
+                                                                   unity-gain frequency; 12 um keeps 51.5 dB of gain
+                                                                   at the top of the gate window (fast_hot)
+T3, T6   8 um / 22 um, two devices    two 6 um / 12 um units       B = 2 kept, as a count of equal units
+T7, T8   10 um / 15 um                40 um / 4 um, four fingers   W/L of 10 keeps the saturation voltage near
+                                                                   0.2 V with the output 0.45 V below VDD
+T9-T12   2 um / 2 um                  2 um / 4 um, T12 five units  longer for matching at 1 uA; a 5 uA tail
+=======  ===========================  ===========================  ===================================================
+
+The mirror ratio stays B = 2, so the output stage carries twice the current
+of each input branch and the slew current is 10 uA at tt. The gain over the
+gate window from VDD - 1.6 V to VDD - 0.45 V is 56.3 dB at tt, 59.8 dB at
+slow_cold and 51.5 dB at fast_hot (ota_gain, extracted ota_p). At fast_hot
+it is set by the output conductance of T6, which rises with its drain
+voltage (design notes).
+
+The inputs work at 0.6 V, the reference and the feedback node. With the
+inputs there, the pair's common source sits at 1.33 V and the load diodes at
+0.91 V (tt, extracted ota_p), so the pair stays 0.34 V from the edge of
+saturation and the tail source has 2 V of headroom. An N-input pair at a
+0.6 V common mode would leave its tail no headroom, because the pair's own
+gate-source voltage is near 0.7 V on sg13_hv devices. The library's input
+range of -0.3 to 2.8 V at 5 V describes another process and supply and was
+not used.
+
+Sources
+-------
+
+- Optimised, reusable OTA circuits (a copy-and-paste reuse library of OTA
+  topologies), sections II and IV.A, Tables 1 and 2.
+- SG13G2 process specification, HV-NMOS and HV-PMOS, for the device ranges.
