@@ -96,7 +96,7 @@ Electrical characteristics
 
 Each result is the worst over the three corners, with the corner and the
 netlist of the run (clean-clone run of the project's CI, ``signoff run
-signoff/arireg.toml``). Extracted core means ota_p and ptat_ref extracted
+signoff/arireg.toml``, which ended SIGNOFF PASS). Extracted core means ota_p and ptat_ref extracted
 from their layouts and the other blocks as schematics. The margin is the
 distance from the result to the limit.
 
