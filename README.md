@@ -64,7 +64,7 @@ Each figure is the worst over the three corners of the specification (tt: 3.3 V,
 
 The two stretch rows are out of reach with a Miller-compensated loop and gate nothing: PSRR at 100 kHz is about 1 / (1 + f_u / 100 kHz), and a wake-up within 3 us would need the sequencer's waits and the Miller slew to fit in under 1 us.
 
-The clean-clone run of `.ci/run` ended SIGNOFF PASS for arireg (35 of 35 rows, the three planted faults of arireg caught), ota_p and ptat_ref (DRC, LVS, extraction and their rows at the three corners, the planted layout fault caught). It took 48 minutes and 232 CPU-minutes on 8 cores, with the datasheet's curves simulated beside it, most of it in the clocked whole-regulator transients (dip, top, loadstep, off and the model bench's wake-up). The specification's stretch rows wake_fast and psrr are printed and missed.
+The clean-clone run of `.ci/run` ended SIGNOFF PASS for arireg (35 of 35 rows, the three planted faults of arireg caught), ota_p and ptat_ref (DRC, LVS, extraction and their rows at the three corners, the planted layout fault caught). The last such run took 42 minutes and 212 CPU-minutes on 8 cores, most of it in the clocked whole-regulator transients (dip, top, loadstep, off and the model bench's wake-up). The specification's stretch rows wake_fast and psrr are printed and missed.
 
 Each block's shortest bench was also run once at the crossings of the ranges (ss at 105 C and 3.0 V, ff at -20 C and 3.6 V, ff at 105 C and 3.0 V, ss with bcs passives, ff with wcs passives) by `make crossings`, before the core was drawn and before the error amplifier's mirrors were lengthened (schematic). Every row was met there except the stretch row wake_fast (see the corner-crossings page in doc/).
 
