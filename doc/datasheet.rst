@@ -63,7 +63,7 @@ Operating conditions
 ==========================  ==============================  ===========================================
 Condition                   Range                           Note
 ==========================  ==============================  ===========================================
-VDD                         3.0 to 3.6 V                    VDD_OK falls near 2.76 V and rises near 2.84 V
+VDD                         3.0 to 3.6 V                    VDD_OK falls near 2.76 V and rises near 2.84 V (monitor, tt, schematic)
 VDDL                        1.08 to 1.32 V                  may be absent while VDD is up
 temperature                 -20 to 105 C
 load                        0 to 5 mA
@@ -390,13 +390,14 @@ than VDD, and the rejection at a frequency f is about 1 + f_u / f. With f_u
 near 0.36 MHz at 0 mA and slow_cold (loop, extracted core) the rejection at
 100 kHz is about 1 + 3.6, 13 dB, against the 30 dB goal (psrr gives 12.0 dB).
 30 dB would need f_u near 3 MHz, above the pass device's second pole at
-about 0.8 MHz at 0 mA.
+about 0.8 MHz at 0 mA (the plan's estimate at slow_cold).
 
 The wake-up goal of 3 us leaves no room for the sequence itself. At
-slow_cold the reference and monitor need about 0.7 us, the sequencer's waits
-from EN to en_amp are about 21 clocks (2.1 us), and the amplifier slews the
-gate by about 1.3 V with 7 uA into the 12 pF of the Miller capacitor and the
-gate (about 2.2 us) before the loop settles to 2 %. The result is 7.50 us at 5 mA (top, extracted core).
+slow_cold the monitor needs about 0.7 us (monitor, schematic), the sequencer's
+waits from EN to en_amp are about 21 clocks, 2.1 us (top, extracted core),
+and the amplifier slews the gate by about 1.3 V with 7 uA into the 12 pF of
+the Miller capacitor and the gate, about 2.2 us (model bench, slow_cold),
+before the loop settles to 2 %. The result is 7.50 us at 5 mA (top, extracted core).
 
 Real-number model
 -----------------
@@ -463,7 +464,7 @@ the wake-up of the model against the transistors at 5 mA, are:
 A slip in the circuit moves the model with it, because the parameters are
 measured again at every run. The planted fault with one Miller plate in
 place of two doubles the unity-gain frequency that the model takes, to
-0.81 MHz at slow_cold.
+0.81 MHz at slow_cold (model bench on a patched copy, extracted core).
 
 Changes from the 5 V sizing of the reused OTA
 ---------------------------------------------
@@ -479,9 +480,8 @@ sg13_hv devices.
 =======  ===========================  ===========================  ===================================================
 Device   Library sizing (5 V)         arireg (SG13G2)              Reason
 =======  ===========================  ===========================  ===================================================
-T1, T2   30 um / 5 um, two devices    30 um / 2 um, four fingers   moderate inversion at 2.5 uA per side (gm/ID near
-                                                                   13 at 27 C, 15 at -20 C) for a flat gm with the
-                                                                   PTAT bias
+T1, T2   30 um / 5 um, two devices    30 um / 2 um, four fingers   moderate inversion at 2.5 uA per side for a flat
+                                                                   gm with the PTAT bias
 T4, T5   8 um / 22 um                 6 um / 12 um                 22 um would put the mirror pole near the loop's
                                                                    unity-gain frequency; 12 um keeps 51.5 dB of gain
                                                                    at the top of the gate window (fast_hot)
@@ -492,7 +492,8 @@ T9-T12   2 um / 2 um                  2 um / 4 um, T12 five units  longer for ma
 =======  ===========================  ===========================  ===================================================
 
 The mirror ratio stays B = 2, so the output stage carries twice the current
-of each input branch and the slew current is 10 uA at tt. The gain over the
+of each input branch and the slew current is 10.3 uA at tt (model bench,
+tt, extracted core). The gain over the
 gate window from VDD - 1.6 V to VDD - 0.45 V is 56.3 dB at tt, 59.8 dB at
 slow_cold and 51.5 dB at fast_hot (ota_gain, extracted ota_p). At fast_hot
 it is set by the output conductance of T6, which rises with its drain
@@ -500,7 +501,7 @@ voltage (design notes).
 
 The inputs work at 0.6 V, the reference and the feedback node. With the
 inputs there, the pair's common source sits at 1.33 V and the load diodes at
-0.91 V (tt, extracted ota_p), so the pair stays 0.34 V from the edge of
+0.91 V (operating point of the ota_gain deck, tt, extracted ota_p), so the pair stays 0.34 V from the edge of
 saturation and the tail source has 2 V of headroom. An N-input pair at a
 0.6 V common mode would leave its tail no headroom, because the pair's own
 gate-source voltage is near 0.7 V on sg13_hv devices. The library's input

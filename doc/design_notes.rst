@@ -610,3 +610,13 @@ The flow platform's Liberty files are an older     Every Liberty file of the flo
 revision with other footprint names than the       PDK, as for scripts/synth_sequencer.tcl.
 PDK's.
 =================================================  ==================================================
+
+Curves for the datasheet
+------------------------
+
+The first run of scripts/plots.tcl stopped at the wake-up curve. It runs
+``signoff sim`` on the top testbench at 5 mA alone, and signoff exits
+non-zero there because the quiescent row, which is judged at 0 mA, reads the
+5 mA supply current as missed. The script now ignores that exit status and
+instead requires the run's deck and a non-empty wave file from its own
+second ngspice run.

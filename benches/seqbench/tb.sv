@@ -86,35 +86,19 @@ module seqbench;
     vout_at_pg = VOUT;
   end
 
-  realtime bias_ok_time, vdd_ok_time, vout_good_time, vout_bad_time;
-
-  always @(posedge dut.bias_ok) begin
-    bias_ok_time = $realtime;
+  // clock count at an input edge, and whether the edge fell on a clock edge
+  task automatic stamp(output int at, output bit tie);
+    realtime edge_time;
+    edge_time = $realtime;
     #0.001;
-    bias_ok_tie = last_rise == bias_ok_time;
-    bias_ok_at = clocks - bias_ok_tie;
-  end
+    tie = last_rise == edge_time;
+    at = clocks - tie;
+  endtask
 
-  always @(posedge dut.vdd_ok) begin
-    vdd_ok_time = $realtime;
-    #0.001;
-    vdd_ok_tie = last_rise == vdd_ok_time;
-    vdd_ok_at = clocks - vdd_ok_tie;
-  end
-
-  always @(negedge dut.vout_low) begin
-    vout_good_time = $realtime;
-    #0.001;
-    vout_good_tie = last_rise == vout_good_time;
-    vout_good_at = clocks - vout_good_tie;
-  end
-
-  always @(posedge dut.vout_low) begin
-    vout_bad_time = $realtime;
-    #0.001;
-    vout_bad_tie = last_rise == vout_bad_time;
-    vout_bad_at = clocks - vout_bad_tie;
-  end
+  always @(posedge dut.bias_ok) stamp(bias_ok_at, bias_ok_tie);
+  always @(posedge dut.vdd_ok) stamp(vdd_ok_at, vdd_ok_tie);
+  always @(negedge dut.vout_low) stamp(vout_good_at, vout_good_tie);
+  always @(posedge dut.vout_low) stamp(vout_bad_at, vout_bad_tie);
 
   // order of the enables
   always @(dut.en_bias, dut.en_amp, dut.en_pass, PG, FAULT) begin

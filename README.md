@@ -128,7 +128,7 @@ Conditions of use beyond the specification's rows:
 
 ota_p and ptat_ref are drawn by short Tcl scripts in Magic (batch, no display) on the PDK's sg13g2 device generators, and `make layout` writes build/layout/ota_p.gds and build/layout/ptat_ref.gds. Each script places the devices, their dummies and ties, and draws every wire of its block. The other blocks stay schematics.
 
-| Block | Matching | Area | Wiring |
+| Block | Matching | Area (signoff run of its own configuration) | Wiring capacitance (same run, Magic extraction) |
 |---|---|---|---|
 | ota_p | input pair in two rows ABBA / BAAB with dummies, NMOS loads and mirrors as one row of equal 6 um / 12 um units (D T3 T4 T3 T6 T5 T6 D), T7 and T8 as ABBAABBA with dummies, T9 to T12 from equal units | 7946 um2 | 253 fF |
 | ptat_ref | xm1 in the middle of a 3 x 3 array of its eight xm2 units, the PMOS mirror and outputs interdigitated in two rows of equal units, loop and detector resistor segments side by side in one array with dummies at both ends, the sense capacitor beside them | 8984 um2 | 454 fF |
