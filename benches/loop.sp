@@ -28,6 +28,13 @@ Vprobe loop_x loop_y dc 0 ac 0
 Iprobe 0 loop_y dc 0 ac 0
 Xdut vdd 0 vref enable enable enable vout loop_y loop_x bias_ok vdd_ok vout_low arireg_analog
 
+* every ac run finds its operating point again, so each one carries its own
+* vout: the product of vout with a unit ac source of zero dc linearises to
+* the operating point's vout, and loads nothing
+Vop_unit op_unit 0 dc 0 ac 1
+Bop 0 vout_op i=v(vout) * v(op_unit)
+Rop vout_op 0 1
+
 * starting guess, near the solution at every corner; with it and 100 gmin
 * steps the operating point converges at every corner and load, at some only
 * through ngspice's transient fallback
@@ -42,6 +49,13 @@ set num_threads=1
 op
 echo "vout_dc = $&v(vout)"
 .include measure/loopgain.ctl
+let op_check_target = 1.2
+set op_check_plot = $loop_voltage_plot
+.include measure/op_check.ctl
+echo "vout_op_voltage_v = $&op_check_v"
+set op_check_plot = $curplot
+.include measure/op_check.ctl
+echo "vout_op_current_v = $&op_check_v"
 .include measure/margins.ctl
 .endc
 .end

@@ -347,22 +347,36 @@ proc model_bench::finish_transistors {channel} {
     return $wake
 }
 
-proc model_bench::main {} {
+# the model's parameters from the block simulations at the run's corner
+proc model_bench::measure_parameters {dir vdd vddl} {
+    set parameters [measure_divider $dir]
+    set bleed [expr {1.2 / [dict get $parameters R_DIVIDER]}]
+    dict merge $parameters \
+        [measure_start $dir $vdd] \
+        [measure_amplifier $dir] \
+        [measure_pass $dir $vdd $bleed] \
+        [measure_loop $dir] \
+        [measure_comparator $dir $vddl] \
+        [measure_supply $dir]
+}
+
+# with --parameters only the block simulations run and their figures are
+# printed; without it the model's and the transistors' wake-ups follow
+proc model_bench::main {{arguments {}}} {
+    if {$arguments ni {{} --parameters}} {
+        error "usage: model.tcl ?--parameters?"
+    }
     set dir [file normalize [env SIGNOFF_DIR]]
     set vdd [env SIGNOFF_VDD]
     set vddl [env SIGNOFF_VDDL]
+    if {$arguments eq "--parameters"} {
+        print_parameters [measure_parameters $dir $vdd $vddl]
+        return
+    }
     set channel [start_transistors $dir]
 
     if {[catch {
-        set parameters [measure_divider $dir]
-        set bleed [expr {1.2 / [dict get $parameters R_DIVIDER]}]
-        set parameters [dict merge $parameters \
-            [measure_start $dir $vdd] \
-            [measure_amplifier $dir] \
-            [measure_pass $dir $vdd $bleed] \
-            [measure_loop $dir] \
-            [measure_comparator $dir $vddl] \
-            [measure_supply $dir]]
+        set parameters [measure_parameters $dir $vdd $vddl]
         set model_wake [model_wake $dir $parameters $vdd $vddl]
     } message options]} {
         foreach process [pid $channel] {
@@ -372,7 +386,14 @@ proc model_bench::main {} {
         return -options $options $message
     }
     set transistor_wake [finish_transistors $channel]
+    print_parameters $parameters
+    set model_us [expr {$model_wake * 1e6}]
+    puts [format "model_wake_us = %.6g" $model_us]
+    puts [format "transistor_wake_us = %.6g" $transistor_wake]
+    puts [format "wake_error_pct = %.6g" [expr {abs($model_us - $transistor_wake) / $transistor_wake * 100}]]
+}
 
+proc model_bench::print_parameters {parameters} {
     set scale {T_BIAS 1e6 T_MONITOR 1e6 VDD_FALL 1 VDD_RISE 1 GM_EA 1e6 I_EA_MAX 1e6
         C_MILLER 1e12 C_GATE 1e12 F_UNITY 1 PHASE_MARGIN 1 V_GATE_0MA 1 V_GATE_5MA 1
         DIVIDER_RATIO 1 R_DIVIDER 1e-3 C_OUT 1e12 V_PG_LOW 1 T_COMPARATOR 1e6
@@ -388,14 +409,10 @@ proc model_bench::main {} {
     foreach {name figure} $names {
         puts [format "%s = %.6g" $figure [expr {[dict get $parameters $name] * [dict get $scale $name]}]]
     }
-    set model_us [expr {$model_wake * 1e6}]
-    puts [format "model_wake_us = %.6g" $model_us]
-    puts [format "transistor_wake_us = %.6g" $transistor_wake]
-    puts [format "wake_error_pct = %.6g" [expr {abs($model_us - $transistor_wake) / $transistor_wake * 100}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {model_bench::main} message]} {
+    if {[catch {model_bench::main $argv} message]} {
         puts "error: $message"
         exit 1
     }
