@@ -19,8 +19,11 @@ Vref vref_source 0 0.6
 Rref vref_source vref 1k
 
 * load sink, the only ideal element: none during start-up, because a sink at 0 V
-* would pull the output negative, then the load of this run, 0 mA and 5 mA
-Iload vout 0 pwl(0 0 12u 0 13u {iload} 23u {iload} 24u 0 33u 0 34u 5m)
+* would pull the output negative, then 0 mA and 5 mA, each settled in its window;
+* the run's own load is the window at iload
+.param t_zero=8u t_ramp=2u t_five=16u t_window=1u
+.csparam t_zero={t_zero} t_five={t_five} t_window={t_window} t_stop={t_five + t_window} iload={iload}
+Iload vout 0 pwl(0 0 {t_zero + t_window} 0 {t_zero + t_window + t_ramp} 5m)
 
 Xdut vdd 0 vref enable enable enable vout vfb vfb bias_ok vdd_ok vout_low arireg_analog
 
@@ -30,14 +33,29 @@ set num_threads=1
 * settled values are read off a transient because the operating point of the
 * enabled regulator fails to converge for some corners and mismatch samples
 save v(vout) v(vfb)
-tran 10n 43u 0 50n
+tran 10n $&t_stop 0 50n
 
+* 0 mA window after start-up, then the 5 mA window after the ramp
 let window_target = 1.2
 let window_wave = v(vout)
-let window_from = 20u
-let window_to = 23u
+let window_from = t_zero
+let window_to = t_zero + t_window
 .include measure/window.ctl
-let vout_here = window_mean
+let vout_0ma = window_mean
+let window_from = t_five
+let window_to = t_five + t_window
+.include measure/window.ctl
+let vout_5ma = window_mean
+
+* the run's load picks its window
+if (iload ne 0) & (abs(iload - 5m) gt 1u)
+  echo "error: the windows hold 0 mA and 5 mA only, not iload = $&iload A"
+  quit 1
+end
+let at_five = iload gt 0.0025
+let vout_here = at_five * vout_5ma + (1 - at_five) * vout_0ma
+let window_from = at_five * t_five + (1 - at_five) * t_zero
+let window_to = window_from + t_window
 let window_wave = v(vfb) / v(vout)
 .include measure/window.ctl
 let ratio_here = window_mean
@@ -45,15 +63,6 @@ echo "vout = $&vout_here"
 echo "vfb_ratio = $&ratio_here"
 
 * load regulation from 0 to 5 mA
-let window_wave = v(vout)
-let window_from = 30u
-let window_to = 33u
-.include measure/window.ctl
-let vout_0ma = window_mean
-let window_from = 40u
-let window_to = 43u
-.include measure/window.ctl
-let vout_5ma = window_mean
 let load_reg_mv = 1000 * abs(vout_0ma - vout_5ma)
 echo "load_reg_mv = $&load_reg_mv"
 .endc
