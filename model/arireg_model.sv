@@ -7,6 +7,8 @@ module arireg_model #(
   parameter real VDD_FALL = 2.765,
   parameter real VDD_RISE = 2.836,
   parameter real T_MONITOR = 0.6e-6,
+  parameter real V_REF_NOMINAL = 0.6,
+  parameter real REF_MISSING_RATIO = 0.11,
 
   // error amplifier
   parameter real GM_EA = 60e-6,
@@ -122,6 +124,8 @@ module arireg_model #(
   real i_pass, i_demand, vout_target, dvout;
   real bias_timer, monitor_timer, comparator_timer;
   real idd, iddl;
+  real ref_scale;
+  logic ref_missing;
   logic supply_good, released, comparator_on, comparator_raw;
 
   initial begin
@@ -141,6 +145,9 @@ module arireg_model #(
   end
 
   always #(STEP_NS) begin
+    ref_scale = (VREF - VSS) / V_REF_NOMINAL;
+    ref_missing = VREF - VSS < REF_MISSING_RATIO * (VDD - VSS);
+
     // reference start-up
     if (bias_on && VDD - VSS > V_BIAS_MIN) begin
       bias_timer += T_STEP;
@@ -151,9 +158,11 @@ module arireg_model #(
     end
 
     // supply monitor with hysteresis
-    if (VDD - VSS < VDD_FALL)
+    // Both trips compare a tap of VDD with VREF, so they scale with VREF, and
+    // a reference below REF_MISSING_RATIO of VDD counts as missing.
+    if (VDD - VSS < VDD_FALL * ref_scale || ref_missing)
       supply_good = 1'b0;
-    else if (VDD - VSS > VDD_RISE)
+    else if (VDD - VSS > VDD_RISE * ref_scale)
       supply_good = 1'b1;
     if (bias_on) begin
       monitor_timer += T_STEP;
@@ -212,7 +221,7 @@ module arireg_model #(
 
     // power-good comparator, disabled output reads as VOUT low
     comparator_on = amp_on && bias_ok;
-    comparator_raw = !comparator_on || VOUT < V_PG_LOW;
+    comparator_raw = !comparator_on || VOUT < V_PG_LOW * ref_scale;
     if (!comparator_on) begin
       vout_low = 1'b1;
       comparator_timer = 0.0;

@@ -363,6 +363,29 @@ module seqbench;
     check_sequence("again, ");
     check("no FAULT", FAULT === 1'b0);
 
+    // reference late: the monitor holds VDD_OK low while VREF is missing
+    start_case("VREF late");
+    VREF = 0.0;
+    raise_en();
+    clocks_pass(150);
+    check("held at the bias step for 150 clocks without VREF, no FAULT",
+          dut.vdd_ok === 1'b0 && dut.en_amp === 1'b0 && PG === 1'b0 && FAULT === 1'b0);
+    VREF = 0.6;
+    `AWAIT(PG === 1'b1, 400);
+    check("PG after VREF rose", PG === 1'b1);
+    check("VOUT above 1.14 V when PG rose", vout_at_pg >= 1.14);
+    check("no FAULT", FAULT === 1'b0);
+
+    // reference low but present: VOUT and the power-good threshold follow it
+    start_case("VREF at 0.5 V");
+    VREF = 0.5;
+    raise_en();
+    `AWAIT(PG === 1'b1, 400);
+    check("PG with VREF at 0.5 V", PG === 1'b1);
+    check($sformatf("VOUT at PG (%.3f V) between 0.95 V and 1.02 V, below the 1.14 V of VREF at 0.6 V", vout_at_pg),
+          vout_at_pg >= 0.95 && vout_at_pg <= 1.02);
+    VREF = 0.6;
+
     // comparator reading VOUT low, then VOUT good, before en_pass
     start_case("VOUT low throughout");
     force dut.vout_low = 1'b1;
