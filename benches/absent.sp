@@ -9,7 +9,7 @@ Vdd vdd 0 pwl(0 0 {t_ramp} 3.6)
 Vddl vddl 0 0
 Rlow low 0 100
 
-Xdut vdd vddl 0 vref low low low vout pg fault arireg
+Xdut vdd vddl 0 vref low low low vout pg fault arireg_rtl
 
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ Rrst rst_source rst_n 100
 Ven en_source 0 pwl(0 0 300n 0 301n {vddl})
 Ren en_source en 100
 
-Xdut vdd vddl 0 vref en clk rst_n vout pg fault arireg
+Xdut vdd vddl 0 vref en clk rst_n vout pg fault arireg_rtl
 
 .control
 set num_threads=1

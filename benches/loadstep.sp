@@ -20,7 +20,7 @@ Ren en_source en 100
 * core load, the only ideal element
 Iload vout 0 pwl(0 0 {t_up} 0 {t_up + t_edge} 5m {t_down} 5m {t_down + t_edge} 0)
 
-Xdut vdd vddl 0 vref en clk rst_n vout pg fault arireg
+Xdut vdd vddl 0 vref en clk rst_n vout pg fault arireg_rtl
 
 .control
 set num_threads=1

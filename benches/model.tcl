@@ -2,6 +2,7 @@ namespace eval model_bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable top_steps {10n 7n 5n 3n 2n}
     variable top_options {gmin=1e-10 rshunt=1e12}
+    variable top_swap arireg=arireg_rtl
     variable load 0.005
 }
 
@@ -291,9 +292,9 @@ proc model_bench::model_wake {dir parameters vdd vddl} {
     settle::settling_time [dict get $data time] [column $data 0] 1e-6 0.02 3e-6
 }
 
-# the whole regulator's wake-up at 5 mA, benches/top.sp through
-# scripts/tran_bench.tcl in a folder of its own, with the load set after
-# the run's header
+# the whole regulator's wake-up at 5 mA, benches/top.sp with the sequencer's
+# RTL through scripts/tran_bench.tcl in a folder of its own, with the load
+# set after the run's header
 # It starts before the block simulations and runs beside them, so the bench
 # takes two cores for its first minute.
 proc model_bench::start_transistors {dir} {
@@ -301,12 +302,13 @@ proc model_bench::start_transistors {dir} {
     variable load
     variable top_steps
     variable top_options
+    variable top_swap
     set top_dir [file join $dir top]
     file mkdir $top_dir
     set header [file join $top_dir header.spice]
     write_file $header ".include [env SIGNOFF_HEADER]\n.param iload=$load\n"
     set command [list env SIGNOFF_DIR=$top_dir SIGNOFF_HEADER=$header \
-        tclsh [file join $root scripts tran_bench.tcl] --options $top_options \
+        tclsh [file join $root scripts tran_bench.tcl] --options $top_options --swap $top_swap \
         [file join $root benches top.sp] {*}$top_steps]
     open "|$command 2>@1" r
 }

@@ -620,3 +620,31 @@ non-zero there because the quiescent row, which is judged at 0 mA, reads the
 5 mA supply current as missed. The script now ignores that exit status and
 instead requires the run's deck and a non-empty wave file from its own
 second ngspice run.
+
+Sequencer RTL inside ngspice
+----------------------------
+
+The clocked benches absent, dip and loadstep, and the model bench's
+transistor wake-up, run the sequencer's RTL in Icarus through XSPICE d_cosim
+(sequencer_rtl, behind sg13g2_buf_1 cells at transistor level). Three
+failures were met in a trial deck of sequencer_rtl alone at tt, with its
+inputs from ideal sources and the kit's buffer netlist.
+
+=================================================  ==================================================
+Failure and cause                                  Fix
+=================================================  ==================================================
+Every input read unknown. The bridges' digital     The digital nodes end in _d and the analog nodes
+nodes had the names of the subcircuit's ports      between the cells and the bridges in _a.
+(EN, CLK), so they were the analog ports
+themselves.
+EN_AMP came 16 clocks after EN_BIAS instead of     The input bridge has one threshold, VDDL / 2, for
+17. The input bridge had a band from 0.5 V to      both levels, so its output is never unknown.
+0.7 V, and a time point inside the band on a
+clock edge took the clock from 0 to unknown to
+1, which Icarus counts as two rising edges.
+With the image under a folder named with           The Makefile refuses a build path with capitals,
+capitals, vvp printed "Unable to open input        and scripts/tran_bench.tcl fails a run whose log
+file" and ngspice ran to the end with the RTL's    holds that message.
+outputs low and exited without an error.
+ngspice lowers the case of sim_args.
+=================================================  ==================================================

@@ -5,10 +5,12 @@
 # without an error is reported, with the number of attempts. Any other error
 # ends the bench at once.
 #
-# usage: tclsh scripts/tran_bench.tcl ?--options OPTIONS? DECK ?MAXSTEP[:METHOD] ...?
+# usage: tclsh scripts/tran_bench.tcl ?--options OPTIONS? ?--swap FROM=TO? DECK ?MAXSTEP[:METHOD] ...?
 #
 # --options adds one .option line to every attempt, for example the looser
 # tolerances under which the sequencer's clock edges run twice as fast.
+# --swap instantiates subcircuit TO wherever the deck instantiates FROM, so
+# that one deck runs with either sequencer (arireg=arireg_rtl).
 
 source [file join [file dirname [file normalize [info script]]] files.tcl]
 
@@ -20,7 +22,7 @@ namespace eval tran_bench {
 # the deck with absolute include paths and its maximum step set; the cells
 # come first and the run's header last, so that its parameters win over the
 # deck's defaults as they do for a plain deck
-proc tran_bench::compose {deck_text deck_dir header netlist max_step {method {}} {options {}}} {
+proc tran_bench::compose {deck_text deck_dir header netlist max_step {method {}} {options {}} {swaps {}}} {
     set lines [split [string trimright $deck_text] \n]
     set title [lindex $lines 0]
     if {[string trim $title] eq "" || [string index [string trim $title] 0] eq "."} {
@@ -38,7 +40,11 @@ proc tran_bench::compose {deck_text deck_dir header netlist max_step {method {}}
         lappend out ".option [string trim $options]"
     }
     set step_lines 0
+    set swapped [dict create]
     foreach line [lrange $lines 1 end-1] {
+        if {[regexp -nocase {^\s*x} $line] && [dict size $swaps] > 0} {
+            set line [swap_instance $line $swaps swapped]
+        }
         if {[regexp -nocase {^(\s*\.include\s+)(\S+)\s*$} $line -> head path]} {
             set path [string trim $path {"'}]
             if {[file pathtype $path] ne "absolute"} {
@@ -59,8 +65,33 @@ proc tran_bench::compose {deck_text deck_dir header netlist max_step {method {}}
     if {$step_lines != 1} {
         error "deck must set tran_max exactly once, found $step_lines"
     }
+    dict for {from to} $swaps {
+        if {![dict exists $swapped $from]} {
+            error "deck has no instance of $from to swap"
+        }
+    }
     lappend out ".include $header" .end
     return "[join $out \n]\n"
+}
+
+# the instance line with its subcircuit replaced where it is a key of swaps;
+# the subcircuit is the last word that is not a parameter
+proc tran_bench::swap_instance {line swaps swapped_name} {
+    upvar $swapped_name swapped
+    set words [regexp -all -inline {\S+} $line]
+    for {set index [expr {[llength $words] - 1}]} {$index > 0} {incr index -1} {
+        if {[string first = [lindex $words $index]] < 0} {
+            break
+        }
+    }
+    set subckt [string tolower [lindex $words $index]]
+    foreach {from to} $swaps {
+        if {[string tolower $from] eq $subckt} {
+            dict set swapped $from 1
+            return [join [lreplace $words $index $index $to] " "]
+        }
+    }
+    return $line
 }
 
 # ok, stopped (timestep too small, worth another attempt) or failed; every
@@ -71,6 +102,11 @@ proc tran_bench::classify {status log} {
     }
     foreach line [split $log \n] {
         if {[regexp -nocase {^\s*error\M} $line]} {
+            return failed
+        }
+        # vvp's only word when d_cosim finds no image; ngspice then runs on
+        # with the outputs at their start values and exits 0
+        if {[regexp {Unable to open input file} $line]} {
             return failed
         }
     }
@@ -108,15 +144,24 @@ proc tran_bench::simulate {deck log_path} {
 proc tran_bench::main {argv {out stdout}} {
     variable default_steps
     set options {}
-    if {[lindex $argv 0] eq "--options"} {
+    set swaps [dict create]
+    while {[lindex $argv 0] in {--options --swap}} {
+        set flag [lindex $argv 0]
         if {[llength $argv] < 2} {
-            error "--options needs a value"
+            error "$flag needs a value"
         }
-        set options [lindex $argv 1]
+        set value [lindex $argv 1]
         set argv [lrange $argv 2 end]
+        if {$flag eq "--options"} {
+            set options $value
+        } elseif {[regexp {^(\w+)=(\w+)$} $value -> from to]} {
+            dict set swaps $from $to
+        } else {
+            error "--swap takes FROM=TO, two subcircuit names: $value"
+        }
     }
     if {[llength $argv] < 1} {
-        error "usage: tran_bench.tcl ?--options OPTIONS? DECK ?MAXSTEP\[:METHOD\] ...?"
+        error "usage: tran_bench.tcl ?--options OPTIONS? ?--swap FROM=TO? DECK ?MAXSTEP\[:METHOD\] ...?"
     }
     set deck_path [file normalize [lindex $argv 0]]
     set steps [lrange $argv 1 end]
@@ -139,7 +184,7 @@ proc tran_bench::main {argv {out stdout}} {
         }
         set run [file join $::env(SIGNOFF_DIR) attempt$attempt]
         write_file $run.sp [compose $deck_text [file dirname $deck_path] \
-            $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $max_step $method $options]
+            $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $max_step $method $options $swaps]
         set begun [clock milliseconds]
         lassign [simulate $run.sp $run.log] status log
         set seconds [expr {([clock milliseconds] - $begun) / 1000}]

@@ -9,13 +9,26 @@ Xdiv VOUT VSS VFB_TAP vpg vtap3 divider
 Xcmp VDD VSS EN_AMP VREF vpg VOUT_LOW_HV ibias_pg ota_p
 .ends
 
+* level shifters between the sequencer and the analog blocks
+.subckt arireg_shifters VDD VDDL VSS EN_BIAS_L EN_AMP_L EN_PASS_L EN_BIAS EN_AMP EN_PASS BIAS_OK VDD_OK VOUT_LOW BIAS_OK_L VDD_OK_L VOUT_LOW_L
+Xup_bias VDDL VDD VSS EN_BIAS_L EN_BIAS en_bias_n ls_up
+Xup_amp VDDL VDD VSS EN_AMP_L EN_AMP en_amp_n ls_up
+Xup_pass VDDL VDD VSS EN_PASS_L EN_PASS en_pass_n ls_up
+Xdown_bias VDD VDDL VSS BIAS_OK BIAS_OK_L ls_down
+Xdown_supply VDD VDDL VSS VDD_OK VDD_OK_L ls_down
+Xdown_cmp VDD VDDL VSS VOUT_LOW VOUT_LOW_L ls_down
+.ends
+
 .subckt arireg VDD VDDL VSS VREF EN CLK RST_N VOUT PG FAULT
 Xseq VDDL VSS EN CLK RST_N bias_ok_l vdd_ok_l vout_low_l en_bias_l en_amp_l en_pass_l PG FAULT sequencer
-Xup_bias VDDL VDD VSS en_bias_l en_bias en_bias_n ls_up
-Xup_amp VDDL VDD VSS en_amp_l en_amp en_amp_n ls_up
-Xup_pass VDDL VDD VSS en_pass_l en_pass en_pass_n ls_up
-Xdown_bias VDD VDDL VSS bias_ok bias_ok_l ls_down
-Xdown_supply VDD VDDL VSS vdd_ok vdd_ok_l ls_down
-Xdown_cmp VDD VDDL VSS vout_low vout_low_l ls_down
+Xshift VDD VDDL VSS en_bias_l en_amp_l en_pass_l en_bias en_amp en_pass bias_ok vdd_ok vout_low bias_ok_l vdd_ok_l vout_low_l arireg_shifters
+Xanalog VDD VSS VREF en_bias en_amp en_pass VOUT vfb vfb bias_ok vdd_ok vout_low arireg_analog
+.ends
+
+* the same regulator with the sequencer's RTL in Icarus behind kit buffers,
+* for the clocked benches that do not measure the gates themselves
+.subckt arireg_rtl VDD VDDL VSS VREF EN CLK RST_N VOUT PG FAULT
+Xseq VDDL VSS EN CLK RST_N bias_ok_l vdd_ok_l vout_low_l en_bias_l en_amp_l en_pass_l PG FAULT sequencer_rtl
+Xshift VDD VDDL VSS en_bias_l en_amp_l en_pass_l en_bias en_amp en_pass bias_ok vdd_ok vout_low bias_ok_l vdd_ok_l vout_low_l arireg_shifters
 Xanalog VDD VSS VREF en_bias en_amp en_pass VOUT vfb vfb bias_ok vdd_ok vout_low arireg_analog
 .ends

@@ -95,6 +95,31 @@ test compose-garbled-options {options that are not name=value words are refused}
     tran_bench::compose [deck] $cases h n 5n {} "reltol 5e-3"
 } -returnCodes error -result {options must be name=value words: reltol 5e-3}
 
+test compose-swap {an instance of the swapped subcircuit takes the other one} -body {
+    set text [string map {{R1 in out 1k} "R1 in out 1k\nXdut in out arireg\nXother in out divider"} [deck]]
+    set lines [split [tran_bench::compose $text $cases h n 5n {} {} {arireg arireg_rtl}] \n]
+    list [lsearch -all -inline -glob $lines X*]
+} -result {{{Xdut in out arireg_rtl} {Xother in out divider}}}
+
+test compose-swap-parameters {the subcircuit is found before instance parameters} -body {
+    set text [string map {{R1 in out 1k} "R1 in out 1k\nXdut in out ARIREG m=1 w=2"} [deck]]
+    set lines [split [tran_bench::compose $text $cases h n 5n {} {} {arireg arireg_rtl}] \n]
+    lsearch -inline -glob $lines X*
+} -result {Xdut in out arireg_rtl m=1 w=2}
+
+test compose-swap-missing {a swap that matches no instance is refused} -body {
+    tran_bench::compose [deck] $cases h n 5n {} {} {arireg arireg_rtl}
+} -returnCodes error -result {deck has no instance of arireg to swap}
+
+test main-swap {the swap reaches every attempt} -body {
+    run_main_with {--swap arireg=arireg_rtl} 4n
+} -result {error {deck has no instance of arireg to swap}}
+
+test main-swap-garbled {a swap that is not FROM=TO is refused} -body {
+    set code [catch {tran_bench::main {--swap arireg deck.sp}} result]
+    list $code $result
+} -result {1 {--swap takes FROM=TO, two subcircuit names: arireg}}
+
 test main-options {every attempt carries the options} -body {
     lassign [run_main_with {--options vntol=5e-5} 10n 4n] code text
     set first [tran_bench::read_file [file join $::last_run attempt1.sp]]
@@ -126,6 +151,10 @@ test classify-stopped {timestep too small, even with the errors that follow it} 
 
 test classify-error {an error line fails the run} -body {
     tran_bench::classify 0 "Error: unknown subckt\n"
+} -result failed
+
+test classify-no-image {a missing Icarus image fails the run that ngspice ends normally} -body {
+    tran_bench::classify 0 "/work/build/seq.vvp: Unable to open input file.\nvout = 1.2\n"
 } -result failed
 
 test classify-status {a non-zero exit without a message fails the run} -body {
