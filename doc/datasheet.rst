@@ -49,7 +49,8 @@ VDDL   1.08 to 1.32 V    supply     logic supply of the sequencer and the level 
 VSS    0 V               supply     ground
 VREF   0.600 V           input      reference from the system, valid before EN rises
 EN     VDDL              input      high to run, low for deep sleep
-CLK    VDDL              input      10 MHz clock, may run in deep sleep
+CLK    VDDL              input      10 MHz clock; must run while EN is high, because PG and FAULT
+                                    move only on its edges; may run or stop in deep sleep
 RST_N  VDDL              input      asynchronous reset of the sequencer, active low
 VOUT   1.20 V            output     regulated core supply, 0 to 5 mA, 100 pF on chip
 PG     VDDL              output     power-good

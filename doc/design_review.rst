@@ -340,3 +340,94 @@ project. Where a finding is fixed, the test named here is the project's own.
      - supplyslew and loadslew fail if any of the three changes after the
        start.
      - supplyslew and loadslew at every corner.
+
+Review of the built design and of the next plan
+-----------------------------------------------
+
+Once every row of the specification was signed off with the core drawn, the
+built design was reviewed against a core domain's own capacitance, a late
+reference, a supply glitch and a change of the output setting, and the plan
+was extended. The findings R19 to R28 are the architecture's. R19 to R21 and
+R27 belong to the core-domain and output-range work that follows and are not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R19
+     - high
+     - The phase margin at 0 mA falls below 45 deg with about 250 pF of core
+       capacitance beside the 100 pF output capacitor.
+     - Not built yet: a stated largest core capacitance and a loop that
+       holds 45 deg up to it.
+     - Not built yet. The loop bench checks the output at the operating
+       point of each ac run (R25), which such a sweep needs.
+   * - R20
+     - high
+     - A core that starts its load at power-good steps VOUT far outside
+       3 %; the stated load slew is 0.05 mA/us.
+     - Not built yet: a faster stated slew with and without core
+       capacitance, and the chip-level wake-up.
+     - Not built yet. loadslew holds 0.05 mA/us today (rows load_ramp_low
+       and load_ramp_high).
+   * - R21
+     - high
+     - A change of the output setting would leave VOUT below the 0.90 V band
+       (down) or PG high below the new threshold (up).
+     - Not built yet: the 0.90 V output range.
+     - Not built yet.
+   * - R22
+     - high
+     - @R22_CASE@
+     - @R22_FIX@
+     - @R22_RUN@
+   * - R23
+     - medium
+     - With VREF low, VOUT and PG follow it, and with VREF at 0 V the monitor
+       read the supply as good.
+     - @R23_FIX@
+     - @R23_RUN@
+   * - R24
+     - medium
+     - PG and FAULT move only with clock edges, so with CLK stopped and EN
+       high PG can stay high through an overload.
+     - The pin tables of the README and the datasheet state that CLK must
+       run while EN is high.
+     - none (a condition of use)
+   * - R25
+     - medium
+     - Each ac run of the loop bench finds its operating point again, and a
+       point that does not regulate raised no error.
+     - Every ac run carries its own output voltage: a behavioural source
+       multiplies VOUT by a unit ac source of zero dc, so its small-signal
+       value is the operating point's VOUT. The bench fails when it is more
+       than 3 % from 1.20 V.
+     - loop: vout_op_voltage_v and vout_op_current_v at every corner and
+       load. @R25_RUN@
+   * - R26
+     - medium
+     - CI took about 210 CPU-minutes, twice its aim, mostly in clocked
+       transients with the sequencer's gates at transistor level.
+     - @R26_FIX@
+     - @R26_RUN@
+   * - R27
+     - low
+     - The power-down margin is 0.18 uA for the cells of the output setting,
+       and top's load draws less current at 0.90 V.
+     - Not built yet: part of the 0.90 V output range.
+     - Not built yet. off: ioff_ua at 105 C (row power_down).
+   * - R28
+     - low
+     - The README's diagram, its slow-ramp page and two of its claims were
+       wrong.
+     - The diagram shows three ls_up, three ls_down, the supply monitor and
+       the supply guard; the slow-ramp page is written by make slow-ramp;
+       the README says which dips restart the sequence and that PG follows
+       VREF.
+     - none
