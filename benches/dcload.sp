@@ -1,6 +1,7 @@
 dcload: regulated output against load current, analog blocks with enables high
 .include ../spice/ptat_ref.spice
 .include ../spice/vdd_monitor.spice
+.include ../spice/supply_guard.spice
 .include ../spice/ota_p.spice
 .include ../spice/pass_stage.spice
 .include ../spice/divider.spice

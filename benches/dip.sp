@@ -1,5 +1,6 @@
 dip: analog supply ramped from 0 V in 3 us with enable high, then a fall below the monitor's trip and on to 1.0 V, and a return in 1 us
 .include ../spice/arireg.spice
+.param iload=0
 .param t_ramp=3u t_dip=13u slew=0.05e6 v_trip=2.64 t_hold=2u t_edge=1u t_low=2u v_floor=1.0
 .param t_fall={(vdd - v_trip) / slew}
 .param t_deep={t_dip + t_fall + t_hold}
@@ -23,6 +24,9 @@ Vrst rst_source 0 pwl(0 0 200n 0 201n {vddl})
 Rrst rst_source rst_n 100
 Ven en_source 0 pwl(0 0 300n 0 301n {vddl})
 Ren en_source en 100
+
+* core load as a conductance, the only ideal element
+Gload vout 0 vout 0 {iload / 1.2}
 
 Xdut vdd vddl 0 vref en clk rst_n vout pg fault arireg
 

@@ -1,6 +1,7 @@
 loop: regulation loop gain of the analog blocks, broken at vfb
 .include ../spice/ptat_ref.spice
 .include ../spice/vdd_monitor.spice
+.include ../spice/supply_guard.spice
 .include ../spice/ota_p.spice
 .include ../spice/pass_stage.spice
 .include ../spice/divider.spice
@@ -30,11 +31,12 @@ Xdut vdd 0 vref enable enable enable vout loop_y loop_x bias_ok vdd_ok vout_low 
 
 * starting guess, near the solution at every corner; with it and 100 gmin
 * steps the operating point converges at every corner and load, at some only
-* through ngspice's transient fallback
+* through ngspice's transient fallback. The supply guard's latch holds
+* either state with its enable high, so it is started clear.
 .nodeset v(vout)=1.2 v(loop_x)=0.6 v(loop_y)=0.6
 + v(xdut.xref.pbias)={vdd-0.9} v(xdut.xref.nbias)=0.6 v(xdut.gate)={vdd - 0.8 - 100 * iload}
 + v(xdut.xref.sense)={vdd-0.1} v(xdut.xref.sense_gate)=0.58
-+ v(vdd_ok)={vdd}
++ v(vdd_ok)={vdd} v(xdut.xguard.held_n)={vdd} v(xdut.xguard.held)=0
 
 .control
 set num_threads=1

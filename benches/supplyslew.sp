@@ -1,6 +1,7 @@
 supplyslew: VDD from 3.6 V to 3.0 V and back at the stated slew of 0.05 V/us, analog blocks with enables high
 .include ../spice/ptat_ref.spice
 .include ../spice/vdd_monitor.spice
+.include ../spice/supply_guard.spice
 .include ../spice/ota_p.spice
 .include ../spice/pass_stage.spice
 .include ../spice/divider.spice

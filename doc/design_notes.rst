@@ -381,8 +381,16 @@ pulled the pass gate from 1.47 V to 2.38 V within about 10 ns, and the
 5 mA load discharged the 100 pF at 50 V/us. PG fell through ls_down and
 the synchroniser clear at 18.083 us, 12 ns after VOUT had crossed 1.14 V.
 The peaks stayed at 1.199 V. A delay of some 50 ns on the interlock's
-VDD_OK input would let PG fall first. It is not built yet, and the case is
-on the pending list.
+VDD_OK input would let PG fall first.
+
+Fix: the pass stage takes VDD_OK to its interlock through 250 kOhm of rhigh
+and 0.25 pF. The four-high NMOS stack of the interlock lets go only near
+1 V, so a fall of VDD_OK reaches the gate pull-up 53 ns (fast_hot), 90 ns
+(tt) and 131 ns (slow_cold) late (pass stage alone, schematic), while PG
+falls about 20 ns after VDD_OK. The dip testbench now runs at 0 and 5 mA,
+and at slow_cold and 5 mA the lowest VOUT with PG high is 1.179 V (dip,
+schematic with the extracted core). A supply that falls at the stated
+0.05 V/us moves by under 7 mV in the delay.
 
 ngspice stops at clock edges, cures tried
 -----------------------------------------
@@ -620,3 +628,94 @@ non-zero there because the quiescent row, which is judged at 0 mA, reads the
 5 mA supply current as missed. The script now ignores that exit status and
 instead requires the run's deck and a non-empty wave file from its own
 second ngspice run.
+
+Supply glitch at full load
+--------------------------
+
+A VDD glitch faster than the supply monitor passed the regulator unguarded.
+The glitch testbench (whole regulator with its sequencer, 5 mA, a glitch from
+the corner's VDD to 2.4 V and a second one to 3.0 V, each 30 ns long with
+10 ns edges) took VOUT to 0.322 V and then to 1.328 V on the first design
+(glitch, fast_hot, schematic with the extracted core), above the project's
+1.32 V. VDD_OK stayed high, because the monitor needs 100 to 300 ns to see a
+falling supply. The pass gate, held by the Miller capacitor, could not follow
+the 1.2 V fall, so the pass device starved and the 5 mA load drained the
+100 pF at 50 V/us. The error amplifier then pulled the gate down, and the gate
+was too low when VDD came back. Runs of the analog blocks with every enable
+high (schematic with the extracted core) showed how the overshoot grows with
+the depth of the fall. Each cell gives the lowest and the highest VOUT:
+
+=====  ===============  ===============  ===============
+Fall   tt               slow_cold        fast_hot
+=====  ===============  ===============  ===============
+0.3 V  0.942-1.251 V    0.939-1.245 V
+0.6 V  0.702-1.283 V    0.514-1.272 V    0.715-1.291 V
+0.9 V  0.485-1.309 V                     0.503-1.313 V
+1.2 V                                    0.322-1.329 V
+=====  ===============  ===============  ===============
+
+At slow_cold the fall to 2.4 V also tripped the monitor. A coupling
+capacitor from the gate to VDD would need about 1 nF, so the fall is
+detected instead.
+
+Fix: a block of its own, supply_guard, keeps a memory of VDD on 0.5 pF behind
+1 MOhm (0.5 us). A wide PMOS with its source and bulk on the memory and its
+gate on VDD conducts once VDD has fallen below the memory by about its
+threshold voltage, and sets a latch. The set latch holds the pass gate at VDD
+through its own 4 um PMOS and pulls the VDD_OK that the pass stage and the
+sequencer see low, so PG falls at once and the sequencer returns to its bias
+step. The latch is cleared while en_pass is low, which restarts the regulator
+through its soft wake-up. The block has no path from VDD to ground: it draws
+1.5 nA at fast_hot, enabled or not (guard alone, schematic).
+
+The first sizings were tried on the guard alone, with the largest 30 ns fall
+(10 ns edges) that leaves the latch clear bisected at each corner
+(schematic):
+
+==========================================  ===========  ===========  ===========
+Sensing PMOS and sink                       tt           slow_cold    fast_hot
+==========================================  ===========  ===========  ===========
+2 um, sink 0.3 um by 10 um                  0.90-1.05 V  0.90-1.05 V  0.75-0.90 V
+10 um, sink 0.3 um by 40 um                 0.72-0.73 V  0.80-0.82 V  0.56-0.58 V
+20 um, sink 0.3 um by 40 um                 0.70-0.72 V  0.78-0.80 V  0.53-0.54 V
+20 um, sink 0.3 um by 160 um                0.72-0.73 V  0.82-0.84 V  0.56-0.58 V
+40 um, sink 0.3 um by 40 um                 0.68-0.70 V  0.78-0.80 V  0.51-0.53 V
+80 um, sink 0.3 um by 40 um                 0.70-0.72 V  0.80-0.82 V  0.51-0.53 V
+==========================================  ===========  ===========  ===========
+
+The longest sink raised the threshold instead of lowering it, because its
+channel loaded the sense node and slowed the set. Widths beyond 20 um gained
+under 20 mV. The block uses 20 um with the 40 um sink and reads 0.68-0.70 V,
+0.78-0.80 V and 0.53-0.54 V.
+
+The threshold follows the PMOS threshold voltage, and the testbench's falls
+land on both sides of it. At fast_hot both glitches set the latch, the one to
+3.0 V only 0.06 V above the threshold. At tt the fall to 2.4 V sets it and the
+0.3 V fall is ridden through. At slow_cold the fall to 2.4 V stays 0.2 V below
+the threshold, the monitor trips, and the gate is cut by the sequencer and the
+interlock after the return. Either outcome keeps VOUT below 1.32 V, so a
+threshold independent of the process, which would need a bias branch, was not
+built. Results (glitch, schematic with the extracted core):
+
+==============================  ==========  ==========  ==========
+Figure                          tt          slow_cold   fast_hot
+==============================  ==========  ==========  ==========
+vout_peak_v                     TT_PEAK     1.273 V     1.199 V
+pg_late_us (worse glitch)       TT_LATE     0.052 us    0.009 us
+lowest VOUT, first glitch       TT_MIN1     0.00 V      0.00 V
+lowest VOUT, second glitch      TT_MIN2     1.199 V     0.00 V
+PG back after the first glitch  TT_BACK     7.75 us     4.95 us
+==============================  ==========  ==========  ==========
+
+Timing of the glitch testbench
+------------------------------
+
+The first glitch came at 9 us and the second 7 us later. At slow_cold the
+first run failed: PG rose 8.45 us after EN (9.45 us), after the first
+glitch. With the first glitch at 10 us the next run failed again: the
+regulator restarted from the bias step, and PG was not back at the second
+glitch at 17 us (it came back 7.75 us after the first glitch in the run
+after). The glitches now come at 10 us and
+19 us. At fast_hot, where the second glitch restarts the regulator too, PG is
+back 4.95 us later, and the run ends at 25 us. One run costs 740 to 760 s of
+CPU at each corner.

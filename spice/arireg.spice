@@ -1,6 +1,7 @@
 .subckt arireg_analog VDD VSS VREF EN_BIAS EN_AMP EN_PASS VOUT VFB_TAP VFB_AMP BIAS_OK VDD_OK VOUT_LOW_HV
 Xref VDD VSS EN_BIAS ibias_ea ibias_pg BIAS_OK ptat_ref
-Xmon VDD VSS EN_BIAS VREF VDD_OK vdd_monitor
+Xmon VDD VSS EN_BIAS VREF vdd_ok_monitor vdd_monitor
+Xguard VDD VSS EN_PASS vdd_ok_monitor gate VDD_OK supply_guard
 Xamp VDD VSS EN_AMP VFB_AMP VREF gate ibias_ea ota_p
 Xpass VDD VSS EN_PASS EN_AMP BIAS_OK VDD_OK gate VOUT pass_stage
 Xdiv VOUT VSS VFB_TAP vpg vtap3 divider

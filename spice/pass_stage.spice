@@ -7,13 +7,21 @@ XMP VOUT GATE VDD VDD sg13_hv_pmos w=400u l=0.45u ng=40 ; 5 ma at vsg 1.28 v (ss
 XNA1 hold EN_PASS n1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; stack of four
 XNA2 n1 EN_AMP n2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XNA3 n2 BIAS_OK n3 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XNA4 n3 VDD_OK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XNA4 n3 ok_late VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XPA1 hold EN_PASS VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1
 XPA2 hold EN_AMP VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1
 XPA3 hold BIAS_OK VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1
-XPA4 hold VDD_OK VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1
+XPA4 hold ok_late VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1
 XNI release hold VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XPI release hold VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+
+* vdd_ok delay
+* A fall of vdd_ok reaches the interlock 50 to 130 ns late, so that power-good,
+* which falls through ls_down and the synchroniser's clear within about 20 ns,
+* drops before the output does. The stack of xna1 to xna4 lets go only near
+* 1 v, so the delay is about 1.4 rc.
+XRD VDD_OK ok_late VSS rhigh w=0.5u l=92u b=0 ; about 250 kohm
+XCD ok_late VSS cap_cmim w=13u l=13u ; 0.25 pf, rc about 63 ns
 
 * gate pull-up
 XPU GATE release VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 ; holds the gate within mV of vdd against the 10 ua amplifier sink
