@@ -4,7 +4,7 @@
 xpen en_n EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 ; logic only
 xnen en_n EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; logic only
 
-* divider, 15 units above the tap and 4 below
+* divider, 15 units above the tap and 4 below, with the reference check's tap 2 units up
 * the ratios alone trip at 2.80 v rising and 2.74 v falling, and the offset from xnc lifts both by about 25 mv.
 * on a 50 mv/us ramp the comparator delay then moves them out to about 2.85 v and 2.75 v.
 xps top en_n VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 ; about 2 kohm on, 0.06 % of the string
@@ -25,15 +25,15 @@ xr14 s13 s14 VSS rhigh w=0.5u l=62.5u b=0
 xr15 s14 tap VSS rhigh w=0.5u l=62.5u b=0
 xr16 tap s16 VSS rhigh w=0.5u l=62.5u b=0
 xr17 s16 s17 VSS rhigh w=0.5u l=62.5u b=0
-xr18 s17 s18 VSS rhigh w=0.5u l=62.5u b=0
+xrh s17 sref VSS rhigh w=0.5u l=7.4u b=0 ; 0.12 unit, sets the hysteresis, above sref so that the reference check gets hysteresis of the same sign
+xr18 sref s18 VSS rhigh w=0.5u l=62.5u b=0
 xr19 s18 low VSS rhigh w=0.5u l=62.5u b=0
-xrh low base VSS rhigh w=0.5u l=7.4u b=0 ; 0.12 unit, sets the hysteresis
-xrx base VSS VSS rhigh w=0.5u l=5.2u b=0 ; 0.083 unit, trims the rising trip
-xnh low ok_n base VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; about 1 kohm on, 3 mv off the rising trip
+xrx low VSS VSS rhigh w=0.5u l=5.2u b=0 ; 0.083 unit, trims the rising trip
+xnh s17 ok_n sref VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; about 1 kohm on with its source at sref, 3 mv off the rising trip
 
 * input pair
 * the tail takes its gate from the string, so the monitor needs no bias branch of its own
-xsw tail_supply en_n VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 ; switch only
+xsw tail_supply en_n VDD VDD sg13_hv_pmos w=1u l=1u ng=1 ; switch only, 1 um long to halve its leakage while disabled
 xpt1 tail s13 tail_mid VDD sg13_hv_pmos w=0.3u l=5.5u ng=1 ; gate at 0.32 vdd, 1.1 ua at 3.3 v
 xpt2 tail_mid s13 tail_supply VDD sg13_hv_pmos w=0.3u l=5.5u ng=1 ; same as xpt1
 xp1 d1 tap tail VDD sg13_hv_pmos w=4u l=4u ng=2 ; 16 um2, about 1.1 mv sigma, bulk on vdd so that the tail edge at enable does not kick the tap
@@ -47,7 +47,8 @@ xnc d2 d2 VSS VSS sg13_hv_nmos w=0.3u l=7.5u ng=1 ; 1/12 of xn2 in w/l, limits t
 
 * second stage, n2 high for vdd low
 * the load has its gate on vss, so n2 rises and vdd_ok falls whenever the first stage loses its current
-xn3 n2 d2 VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 ; same w/l as xn1 with little gate area on d2
+xn3 n2 d2 n2_low VSS sg13_hv_nmos w=0.5u l=1u ng=1 ; same w/l as xn1 with little gate area on d2
+xn4 n2_low e2 VSS VSS sg13_hv_nmos w=1u l=1u ng=1 ; e2 swings to about 1.8 v, so it drops millivolts at the load current
 xpl1 n2 VSS load_1 VDD sg13_hv_pmos w=0.3u l=10u ng=1 ; eight in series make w/l = 1/267, about 0.4 ua at 3.3 v
 xpl2 load_1 VSS load_2 VDD sg13_hv_pmos w=0.3u l=10u ng=1 ; same as xpl1
 xpl3 load_2 VSS load_3 VDD sg13_hv_pmos w=0.3u l=10u ng=1 ; same as xpl1
@@ -56,6 +57,20 @@ xpl5 load_4 VSS load_5 VDD sg13_hv_pmos w=0.3u l=10u ng=1 ; same as xpl1
 xpl6 load_5 VSS load_6 VDD sg13_hv_pmos w=0.3u l=10u ng=1 ; same as xpl1
 xpl7 load_6 VSS load_7 VDD sg13_hv_pmos w=0.3u l=10u ng=1 ; same as xpl1
 xpl8 load_7 VSS VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 ; same as xpl1
+
+* junction capacitor from n2 to vdd
+* the load is far too weak to lift n2 through a supply ramp from 0 v, so the p+ fingers of a pmos held off, in the well at vdd, carry n2 up with vdd.
+* they have most capacitance at zero bias, while n2 sits at vdd, and less once n2 is low.
+xcu n2 VDD n2 VDD sg13_hv_pmos w=20u l=0.4u ng=10 ; holds vdd_ok near 0.07 v on a 3 us ramp, adds about 40 ns to the falling delay
+
+* reference check, sref against vref
+* e2 is high while vref lies above sref, at 0.109 vdd with vdd_ok low and 0.108 vdd with it high, and xn4 lets n2 fall only then
+xqt ref_tail s8 tail_supply VDD sg13_hv_pmos w=0.3u l=12u ng=1 ; gate at 0.58 vdd for a short device, 0.2 ua at 3.3 v
+xq1 e1 VREF ref_tail VDD sg13_hv_pmos w=1u l=1u ng=1 ; offset of some millivolts, small beside the band of the check
+xq2 e2 sref ref_tail VDD sg13_hv_pmos w=1u l=1u ng=1 ; same as xq1
+xm1 e1 e1 VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+xm2 e2 e1 VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ; same as xm1
+xnr2 e2 en_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; holds e2 low while disabled
 
 * output, nor of n2 and en_n
 xpo1 nor_mid en_n VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 ; 10 ff of load in a few ns
@@ -77,5 +92,10 @@ xc6 n2 VSS cparasitic c=2f
 xc7 en_n VSS cparasitic c=2f
 xc8 ok_n VSS cparasitic c=1f
 xc9 VDD_OK VSS cparasitic c=1f
+xc10 sref VSS cparasitic c=2f
+xc11 ref_tail VSS cparasitic c=1f
+xc12 e1 VSS cparasitic c=1f
+xc13 e2 VSS cparasitic c=1f
+xc14 n2_low VSS cparasitic c=1f
 
 .ends
