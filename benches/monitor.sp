@@ -140,6 +140,17 @@ let missing = (time gt t_ref_fall) * (v(vref) lt v_ref_missing)
 let ok_vref_low_max_v = vecmax(missing * v(vdd_ok))
 echo "ok_vref_low_max_v = $&ok_vref_low_max_v"
 
+* edges of vdd_ok, counted on the samples, to catch chatter at any trip
+let ok_high = ok_margin gt 0
+let edge_last = length(ok_high) - 1
+let edge_prev = edge_last - 1
+let ok_before = ok_high[0,$&edge_prev]
+let ok_after = ok_high[1,$&edge_last]
+let main_edges = floor(mean(abs(ok_after - ok_before)) * edge_last + 0.5)
+set require_vector = main_edges
+.include measure/require.ctl
+set main_edges = $&main_edges
+
 * supply ramp from 0 V with enable following it
 alterparam power_up=1
 reset
@@ -157,5 +168,15 @@ set require_vector = power_rise_found
 .include measure/require.ctl
 let ramp_rise_v = power_rise_found
 echo "ramp_rise_v = $&ramp_rise_v"
+
+let power_high = power_margin gt 0
+let edge_last = length(power_high) - 1
+let edge_prev = edge_last - 1
+let power_before = power_high[0,$&edge_prev]
+let power_after = power_high[1,$&edge_last]
+let ok_edges = $main_edges + floor(mean(abs(power_after - power_before)) * edge_last + 0.5)
+set require_vector = ok_edges
+.include measure/require.ctl
+echo "ok_edges = $&ok_edges"
 .endc
 .end
