@@ -36,10 +36,12 @@ let window_wave = -i(Vdd)
 let iabsent_ua = window_mean * 1e6
 echo "iabsent_ua = $&iabsent_ua"
 
-* enable high without the reference: VDD_OK and VOUT stay low
+* enable high without the reference: VDD_OK stays low, and VOUT over the
+* last 5 us of the wait, after the charge left by the supply ramp has drained
 let waiting = (time ge t_logic) * (time lt t_vref)
 let vref_wait_ok_max_v = vecmax(waiting * v(xdut.vdd_ok))
-let vref_wait_vout_max_v = vecmax(waiting * v(vout))
+let drained = (time ge t_vref - 5u) * (time lt t_vref)
+let vref_wait_vout_max_v = vecmax(drained * v(vout))
 echo "vref_wait_ok_max_v = $&vref_wait_ok_max_v"
 echo "vref_wait_vout_max_v = $&vref_wait_vout_max_v"
 
