@@ -33,13 +33,16 @@ signoff: build
 clean:
 	rm -rf build
 
-.PHONY: crossings slow-ramp
+.PHONY: crossings slow-ramp slow-ramp-short
 
 crossings: build
 	tclsh scripts/sweep.tcl --jobs $(JOBS) --doc doc/crossings.rst --title "Corner crossings" sweeps/crossings.jobs
 
 slow-ramp: build
 	tclsh scripts/sweep.tcl --jobs $(JOBS) --doc doc/slow_ramp.rst --title "Slow supply ramp" sweeps/slowramp.jobs
+
+slow-ramp-short: build
+	tclsh scripts/sweep.tcl --jobs $(JOBS) --doc doc/slow_ramp_100us.rst --title "Supply ramp of 100 us" sweeps/slowramp_short.jobs
 
 # drawn blocks, written by Magic in batch from their scripts
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
