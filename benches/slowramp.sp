@@ -1,4 +1,4 @@
-slowramp: analog supply ramped from 0 V to 3.0 V in 1 ms with enable high
+slowramp: analog supply ramped from 0 V to 3.0 V in t_ramp (1 ms unless set) with enable high
 .include ../spice/arireg.spice
 .param t_ramp=1m t_settle=15u
 .param t_top={t_ramp} t_end={t_top + max(vdd - 3.0, 0.001) * t_ramp / 3.0}
