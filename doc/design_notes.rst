@@ -620,3 +620,116 @@ non-zero there because the quiescent row, which is judged at 0 mA, reads the
 5 mA supply current as missed. The script now ignores that exit status and
 instead requires the run's deck and a non-empty wave file from its own
 second ngspice run.
+
+Supply monitor on a ramp from 0 V
+---------------------------------
+
+The first supply monitor held VDD_OK low only once its comparator ran. On a
+supply ramp from 0 V with EN following VDD it read good far below its trip.
+The table gives the range of VDD in which VDD_OK was above VDD/2 (monitor
+alone, hand runs, schematic):
+
+=============  ===============  ===============  ===============
+Ramp time      tt               slow_cold        fast_hot
+=============  ===============  ===============  ===============
+3 us           0.67 to 2.20 V   0.82 to 2.15 V   0.47 to 2.33 V
+30 us          0.55 to 1.19 V   0.71 to 1.25 V   0.33 to 1.12 V
+300 us         0.46 to 0.82 V
+=============  ===============  ===============  ===============
+
+The second-stage load, eight long PMOS devices with their gates on VSS,
+carries picoamperes below 0.6 V and a few nanoamperes at 1 V, and it has to
+charge its own channel capacitance as well, so n2 stayed near a tenth of VDD
+and the output NOR read good. A behavioural pull-up of 50 nA on n2 while VDD
+was below 1.0 V cured every corner, and above that the load kept n2 up on a
+3 us ramp. Four capacitors from n2 to a rising node were tried (3 us ramp at
+every corner, falling delay from the monitor testbench at tt, schematic):
+
+=================================================  ==================================================
+Capacitor on n2                                    Result
+=================================================  ==================================================
+PMOS gate, 3 um by 3 um, well and diffusions on    Ramps from 3 us to 3 ms held, but the gate is in
+VDD                                                inversion while n2 is low, and the falling delay
+                                                   grew from 160 ns to 330 ns.
+The same on ok_n instead of VDD                    Falling delay 245 ns, but on a 3 ms ramp at
+                                                   fast_hot VDD_OK latched high from 0.2 V to 0.5 V.
+p+ antenna diode of 20 um2 to VDD                  Falling delay 200 ns and the ramps held, but the
+                                                   operating point of the testbench failed in 1 of 30
+                                                   mismatch samples at tt (gmin and source stepping).
+p+ fingers of a PMOS held off, 20 um in 10         Falling delay 195 ns (175 ns in the final circuit),
+fingers, well on VDD                               the ramps held and every sample converged.
+=================================================  ==================================================
+
+Fix: the last line (xcu). A junction has most capacitance at zero bias, while
+n2 sits at VDD, and less once n2 is low. On the 3 us ramp of the testbench
+the highest VDD_OK below 2.5 V is 0.046 to 0.079 V over the three corners and
+30 mismatch samples (row monitor_ramp). By hand, ramps of 30 us, 3 ms and
+30 ms stayed below 0.08 V at every corner where they were run, and a DC
+sweep from 0 V keeps VDD_OK below 0.021 V.
+
+Reference check in the supply monitor
+-------------------------------------
+
+The reference check compares VREF with sref, a node two units above low, in a
+comparator of its own (0.2 uA from xqt). Its failures on the way
+(monitor, hand runs, schematic):
+
+- xrh was first placed between the tap and sref, so that shorting it gave
+  both checks hysteresis of the right sign. VDD_OK then chattered at both
+  supply trips (eleven edges on a fall at 2 mV/us at tt, also at 10 mV/us at
+  slow_cold), because xnh sat between string nodes of about 300 kOhm and its
+  gate charge kicked the tap by more than the hysteresis at every edge of
+  ok_n. A 0.5 um xnh and a slower ok_n did not cure it at slow_cold. The
+  testbench read only the first crossing and passed. xrh went back to the
+  bottom of the string, and the testbench now counts the edges of VDD_OK
+  (ok_edges, row monitor_edges). The first version read 18 and 22 edges
+  there at tt and slow_cold, against 8.
+- With xrh at the bottom, sref is 0.109 VDD while VDD_OK is low and 0.115 VDD
+  while it is high, a step of the wrong sign. xq3, switched in beside xq2
+  while VDD_OK is high, overcomes it. While the check still acted on n2
+  through an NMOS in series with xn3, VREF rising at 0.5 mV/us released
+  VDD_OK twice at tt and slow_cold: e2 sat near that NMOS's threshold, n2
+  near half the supply, and VDD_OK moved before xq3 took hold. Switching xq3
+  from n2 made it worse (seven releases at fast_hot). The check now has a
+  stage of its own (ref_n) into a three-input NOR. xq3 of 1.5 um still
+  chattered at tt, and 2 um leaves 29 to 53 mV of hysteresis (slow_cold to
+  fast_hot) with single edges down to 0.1 mV/us.
+- Without a clamp e2 swung to 1.8 V, and VREF falling at 0.1 V/us was seen
+  only at 0.245 V at slow_cold, with VDD_OK still high below 0.25 V. A
+  stronger xpr gave 0.257 V. xnc2 keeps e2 below 1 V, and the reading is
+  0.286 V at slow_cold and 0.261 to 0.306 V over 30 samples.
+- The first reference tail had 12 um2 of gate on s13 and slowed the string,
+  start_us at slow_cold went from 0.72 us to 0.83 us. With 3.6 um2 each for
+  xqt and xpr on s8 it is 0.82 us, and 0.75 to 0.92 us over 30 samples
+  (0.66 to 0.80 us before).
+- The reference pair raised the disabled leakage at fast_hot from 0.449 nA to
+  0.455 nA. xsw is now 1 um long, and the figure is 0.401 nA.
+
+Still open: when EN rises while VREF is already there at 0.1 to 0.3 V,
+VDD_OK is high for up to 0.87 us (slow_cold, 0.3 V, hand run), because the
+tap passes VREF before sref, near the bottom of the string, has settled
+above it. With VREF at 0 V, as in the testbench, it stays low. The sequencer
+waits 12 clocks and the pass stage needs EN_PASS as well, so such a pulse
+releases nothing, but the monitor alone does not meet its own statement
+there. The case is on the pending list.
+
+Testbench of the supply monitor
+-------------------------------
+
+The monitor testbench gained a second run, a ramp from 0 V with EN
+following, selected by alterparam and reset. A B source that chose between
+the two supplies made the first operating point fail (dynamic gmin
+stepping failed), so the two supplies are PWL sources in series and the
+parameter zeroes one of them. The maximum step went from 5 ns to 10 ns: with
+the first netlist the trips moved by less than 0.1 mV, the delays by at most
+4 ns and start_us by 3 ns, at half the CPU time. The whole testbench takes
+7.1 to 7.3 s of CPU at tt against 8.1 to 9.7 s before (ngspice alone, three
+runs each on a shared machine).
+
+ioff_ua is not always a leakage figure alone. In some runs ngspice carries
+gmin (1e-12 S) into the transient at the bulk of every PSP device, about
+13 pA a PMOS at 3.3 V. It showed in runs whose operating point converged
+without dynamic gmin stepping, though not in all of them. One deck read
+0.35 nA with the default gmin and 1.1 pA with gmin=1e-14 (tt), while its
+operating point printed 1.1 pA, and one of 30 samples at fast_hot read
+0.857 nA against 0.36 to 0.46 nA for the others.
