@@ -140,7 +140,7 @@ let missing = (time gt t_ref_fall) * (v(vref) lt v_ref_missing)
 let ok_vref_low_max_v = vecmax(missing * v(vdd_ok))
 echo "ok_vref_low_max_v = $&ok_vref_low_max_v"
 
-* edges of vdd_ok, counted on the samples, to catch chatter at any trip
+* edges of vdd_ok over the time points, so that chatter at any trip shows
 let ok_high = ok_margin gt 0
 let edge_last = length(ok_high) - 1
 let edge_prev = edge_last - 1
