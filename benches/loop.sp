@@ -29,6 +29,11 @@ Vprobe loop_x loop_y dc 0 ac 0
 Iprobe 0 loop_y dc 0 ac 0
 Xdut vdd 0 vref enable enable enable vout loop_y loop_x bias_ok vdd_ok vout_low arireg_analog
 
+* the supply guard's latch has two dc solutions, and here en_pass has never
+* been low to clear it as it is in every wake-up; a bench pull-up holds the
+* latch clear, so that the operating point is the regulating one
+Rguard_clear vdd xdut.xguard.held_n 10k
+
 * every ac run finds its operating point again, so each one carries its own
 * vout: the product of vout with a unit ac source of zero dc linearises to
 * the operating point's vout, and loads nothing
@@ -44,6 +49,7 @@ Rop vout_op 0 1
 + v(xdut.xref.pbias)={vdd-0.9} v(xdut.xref.nbias)=0.6 v(xdut.gate)={vdd - 0.8 - 100 * iload}
 + v(xdut.xref.sense)={vdd-0.1} v(xdut.xref.sense_gate)=0.58
 + v(vdd_ok)={vdd} v(xdut.xguard.held_n)={vdd} v(xdut.xguard.held)=0
++ v(xdut.xmon.n2)=0 v(xdut.xmon.ref_n)=0 v(xdut.xmon.ok_n)=0
 
 .control
 set num_threads=1

@@ -27,7 +27,7 @@ Xcmp vdd 0 enable vref vpg vout_low ibias_pg ota_p
 .nodeset v(vout)=1.2 v(loop_x)=0.6 v(loop_y)=0.6
 + v(xref.pbias)={vdd-0.9} v(xref.nbias)=0.6 v(gate)={vdd - 0.8 - 100 * load_current}
 + v(xref.sense)={vdd-0.1} v(xref.sense_gate)=0.58
-+ v(vdd_ok)={vdd}
++ v(vdd_ok)={vdd} v(xmon.n2)=0 v(xmon.ref_n)=0 v(xmon.ok_n)=0
 
 .control
 set num_threads=1

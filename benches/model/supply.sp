@@ -26,7 +26,7 @@ Xcmp_off vdd_off 0 0 vref vpg_off vout_low_off ibias_pg_off ota_p
 .nodeset v(vout_on)=1.2 v(vfb_on)=0.6
 + v(xref_on.pbias)={vdd-0.9} v(xref_on.nbias)=0.6 v(gate_on)={vdd - 0.8}
 + v(xref_on.sense)={vdd-0.1} v(xref_on.sense_gate)=0.58
-+ v(vdd_ok_on)={vdd}
++ v(vdd_ok_on)={vdd} v(xmon_on.n2)=0 v(xmon_on.ref_n)=0 v(xmon_on.ok_n)=0
 
 .control
 set num_threads=1
