@@ -388,8 +388,10 @@ and 0.25 pF. The four-high NMOS stack of the interlock lets go only near
 1 V, so a fall of VDD_OK reaches the gate pull-up 53 ns (fast_hot), 90 ns
 (tt) and 131 ns (slow_cold) late (pass stage alone, schematic), while PG
 falls about 20 ns after VDD_OK. The dip testbench now runs at 0 and 5 mA,
-and at slow_cold and 5 mA the lowest VOUT with PG high is 1.179 V (dip,
-schematic with the extracted core). A supply that falls at the stated
+and the lowest VOUT with PG high is 1.179 V at slow_cold and 5 mA, 1.184 V
+at tt and 0 mA and 1.184 V at tt and 5 mA (dip, schematic with the
+extracted core). At 5 mA a run costs about 1100 s of CPU at tt and 1040 s
+at slow_cold, like the run at 0 mA (1170 s at tt). A supply that falls at the stated
 0.05 V/us moves by under 7 mV in the delay.
 
 ngspice stops at clock edges, cures tried
@@ -685,8 +687,9 @@ Sensing PMOS and sink                       tt           slow_cold    fast_hot
 
 The longest sink raised the threshold instead of lowering it, because its
 channel loaded the sense node and slowed the set. Widths beyond 20 um gained
-under 20 mV. The block uses 20 um with the 40 um sink and reads 0.68-0.70 V,
-0.78-0.80 V and 0.53-0.54 V.
+under 20 mV. The block as built (20 um in two fingers with the 40 um sink,
+the set gated by en_pass, and the clear described under the guard's
+operating point below) reads 0.70-0.72 V, 0.78-0.80 V and 0.53-0.54 V.
 
 The threshold follows the PMOS threshold voltage, and the testbench's falls
 land on both sides of it. At fast_hot both glitches set the latch, the one to
@@ -700,11 +703,11 @@ built. Results (glitch, schematic with the extracted core):
 ==============================  ==========  ==========  ==========
 Figure                          tt          slow_cold   fast_hot
 ==============================  ==========  ==========  ==========
-vout_peak_v                     TT_PEAK     1.273 V     1.199 V
-pg_late_us (worse glitch)       TT_LATE     0.052 us    0.009 us
-lowest VOUT, first glitch       TT_MIN1     0.00 V      0.00 V
-lowest VOUT, second glitch      TT_MIN2     1.199 V     0.00 V
-PG back after the first glitch  TT_BACK     7.75 us     4.95 us
+vout_peak_v                     1.250 V     1.273 V     1.199 V
+pg_late_us (worse glitch)       0.045 us    0.052 us    0.009 us
+lowest VOUT, first glitch       0.00 V      0.00 V      0.00 V
+lowest VOUT, second glitch      0.940 V     1.199 V     0.00 V
+PG back after the first glitch  5.95 us     7.75 us     5.15 us
 ==============================  ==========  ==========  ==========
 
 Timing of the glitch testbench
@@ -715,7 +718,28 @@ first run failed: PG rose 8.45 us after EN (9.45 us), after the first
 glitch. With the first glitch at 10 us the next run failed again: the
 regulator restarted from the bias step, and PG was not back at the second
 glitch at 17 us (it came back 7.75 us after the first glitch in the run
-after). The glitches now come at 10 us and
-19 us. At fast_hot, where the second glitch restarts the regulator too, PG is
-back 4.95 us later, and the run ends at 25 us. One run costs 740 to 760 s of
-CPU at each corner.
+after). The glitches now come at 10 us and 19 us. At fast_hot, where the
+second glitch restarts the regulator too, a restart takes 5.15 us, and the
+run ends 6 us after the second glitch, at 25 us. One attempt that reaches
+the end costs 745 to 810 s of CPU at a corner, and a stopped attempt adds
+to it (328 s at slow_cold in the last run).
+
+Operating point with the guard's latch
+--------------------------------------
+
+With supply_guard in place the loop testbench read a loop gain below 0 dB at
+every frequency (loop, tt, 0 and 5 mA, schematic with the extracted core).
+Its operating point had VOUT at 4 uV: the analog testbenches tie en_pass
+high, gmin and source stepping failed as before, and ngspice's transient
+from zero started the latch in its set state, which holds the pass gate at
+VDD. A starting guess (.nodeset) of the clear state did not survive the
+transient, and a weaker keeper of the set state did not change it either.
+
+Fix: a PMOS behind a diode-connected PMOS clears the latch while VDD stands
+two thresholds above the memory. That happens on a supply step from zero,
+but not when a 30 ns glitch returns, because the memory then still lies
+within a few tenths of a volt of VDD. The guard alone keeps the latch set
+after the return of a 1.2 V glitch at every corner (schematic). The loop
+testbench reads 69.5 deg at 0 mA and 97.3 deg at 5 mA again (loop, tt), and
+psrr finds VOUT at 1.1996 V (psrr, tt). The AC testbenches also give the
+clear state as a starting guess.
