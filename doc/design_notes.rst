@@ -388,10 +388,11 @@ and 0.25 pF. The four-high NMOS stack of the interlock lets go only near
 1 V, so a fall of VDD_OK reaches the gate pull-up 53 ns (fast_hot), 90 ns
 (tt) and 131 ns (slow_cold) late (pass stage alone, schematic), while PG
 falls about 20 ns after VDD_OK. The dip testbench now runs at 0 and 5 mA,
-and the lowest VOUT with PG high is 1.179 V at slow_cold and 5 mA, 1.184 V
-at tt and 0 mA and 1.184 V at tt and 5 mA (dip, schematic with the
-extracted core). At 5 mA a run costs about 1100 s of CPU at tt and 1040 s
-at slow_cold, like the run at 0 mA (1170 s at tt). A supply that falls at the stated
+and the lowest VOUT with PG high at 5 mA is 1.184 V at tt, 1.179 V at
+slow_cold and 1.187 V at fast_hot, and 1.184 V at tt and 0 mA (dip,
+schematic with the extracted core). At 5 mA a run costs 1100 s of CPU at
+tt, 1040 s at slow_cold and 1340 s at fast_hot, about as much as at 0 mA
+(1170 s at tt). A supply that falls at the stated
 0.05 V/us moves by under 7 mV in the delay.
 
 ngspice stops at clock edges, cures tried
