@@ -392,8 +392,8 @@ and the lowest VOUT with PG high at 5 mA is 1.184 V at tt, 1.179 V at
 slow_cold and 1.187 V at fast_hot, and 1.184 V at tt and 0 mA (dip,
 schematic with the extracted core). At 5 mA a run costs 1100 s of CPU at
 tt, 1040 s at slow_cold and 1340 s at fast_hot, about as much as at 0 mA
-(1170 s at tt). A supply that falls at the stated
-0.05 V/us moves by under 7 mV in the delay.
+(1170 s at tt). A supply that falls at the stated 0.05 V/us moves by under
+7 mV in the delay.
 
 ngspice stops at clock edges, cures tried
 -----------------------------------------
