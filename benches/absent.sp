@@ -1,6 +1,6 @@
 absent: logic supply absent while the analog supply ramps to 3.6 V, then the logic supply, enable, and the reference 10 us after enable
 .include ../spice/arireg.spice
-.param t_ramp=3u t_logic=8u t_enable={t_logic + 1.5u} t_vref={t_enable + 10u} t_stop={t_vref + 9u}
+.param t_ramp=3u t_logic=8u t_enable={t_logic + 1.5u} t_vref={t_enable + 10u} t_stop={t_vref + 8.5u}
 .csparam t_logic={t_logic} t_enable={t_enable} t_vref={t_vref} t_stop={t_stop} logic_high={vddl}
 
 * VDD ramps with every logic input low and VDDL at 0 V; VDDL then comes up

@@ -1,7 +1,7 @@
 dip: analog supply ramped from 0 V in 3 us with enable high, then a fall below the monitor's trip and on to 1.0 V, and a return in 1 us
 .include ../spice/arireg.spice
 .param iload=0
-.param t_ramp=3u t_dip=13u slew=0.05e6 v_trip=2.64 t_hold=2u t_edge=1u t_low=2u v_floor=1.0
+.param t_ramp=3u t_dip=11.5u slew=0.05e6 v_trip=2.64 t_hold=2u t_edge=1u t_low=2u v_floor=1.0
 .param t_fall={(vdd - v_trip) / slew}
 .param t_deep={t_dip + t_fall + t_hold}
 .param t_back={t_deep + 2 * t_edge + t_low} t_stop={t_back + 9u}

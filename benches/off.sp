@@ -1,6 +1,6 @@
 off: power-down current, asleep with the clock running, then after power-good with the clock stopped
 .include ../spice/arireg.spice
-.param t_sleep=3u t_enable={t_sleep} t_fall={t_enable + 10u} t_clock_stop={t_fall + 50n}
+.param t_sleep=3u t_enable={t_sleep} t_fall={t_enable + 8.5u} t_clock_stop={t_fall + 50n}
 .param t_stop={t_fall + 10u}
 .csparam t_sleep={t_sleep} t_fall={t_fall} t_stop={t_stop} logic_high={vddl}
 
@@ -37,6 +37,8 @@ if rise_time gt t_fall
   echo "error: power-good was not reached before enable fell"
   quit 1
 end
+let pg_before_fall_us = (t_fall - rise_time) * 1e6
+echo "pg_before_fall_us = $&pg_before_fall_us"
 
 * asleep from the start, CLK running: the last microsecond before enable
 let window_from = t_sleep - 1u

@@ -47,7 +47,7 @@ Pin    Domain            Direction  Function
 VDD    3.0 to 3.6 V      supply     analog supply, pass device source
 VDDL   1.08 to 1.32 V    supply     logic supply of the sequencer and the level shifters
 VSS    0 V               supply     ground
-VREF   0.600 V           input      reference from the system, valid before EN rises
+VREF   0.600 V           input      reference from the system; VDD_OK is held low while it is missing
 EN     VDDL              input      high to run, low for deep sleep
 CLK    VDDL              input      10 MHz clock; must run while EN is high, because PG and FAULT
                                     move only on its edges; may run or stop in deep sleep
@@ -91,6 +91,37 @@ clocks, and falls after 2 samples of VOUT low, or at once when BIAS_OK or
 VDD_OK falls. The pass stage holds its gate at VDD unless both enables,
 BIAS_OK and VDD_OK are high, so VOUT stays off while VDD is below its range
 and while VDDL is absent.
+
+Supply edges and reference
+--------------------------
+
+A supply dip below the monitor's falling trip (about 2.76 V) sends the
+sequencer back to its bias step. VDD_OK reaches the pass stage's interlock
+through an RC of about 125 ns, so that PG, which falls through its level
+shifter and the synchronisers' clear within tens of nanoseconds, is low
+before the pass gate is cut, also at 5 mA.
+
+A glitch faster than the monitor (100 to 300 ns) is caught by supply_guard.
+It keeps a memory of VDD on 0.5 pF behind 1 MOhm, and a wide PMOS between the
+memory and VDD sets a latch once VDD has fallen about a threshold voltage
+below it. The set latch holds the pass gate at VDD and pulls the VDD_OK of the
+interlock and the sequencer low, so PG falls at once and the regulator comes
+back through its ordinary wake-up when the sequencer has cleared the latch
+with en_pass. Without it, a 30 ns glitch from 3.6 V to 2.4 V at 5 mA took
+VOUT to 0.32 V and then 1.33 V. A shallow in-range glitch at tt (3.3 V to
+3.0 V) does not set the latch, and the loop rides it.
+
+VOUT and the power-good threshold are set by VREF: the loop regulates
+2 x VREF and the comparator compares a tap of VOUT with VREF, so with VREF at
+0.5 V the output is 1.00 V and PG rises near 0.95 V. The supply monitor's
+trips follow VREF too (about 4.61 x VREF falling and 4.72 x VREF rising). The
+monitor holds VDD_OK low while VREF is below about 0.11 x VDD (0.33 V at
+3.0 V, 0.40 V at 3.6 V), so a reference that arrives after EN delays the
+wake-up and leaves no FAULT: the bias time-out runs only while VDD_OK is
+high.
+
+PG and FAULT move only on clock edges, so CLK must run while EN is high. With
+CLK stopped and EN high, an overload or a supply dip leaves PG as it was.
 
 Electrical characteristics
 --------------------------

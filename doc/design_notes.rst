@@ -518,6 +518,28 @@ in parts: the bias time-out counts only while VDD_OK is high
 pass device stays off until VDD_OK, BIAS_OK and both enables are high.
 
 
+The 1 ms ramp was started again at the beginning of the work on the supply
+guard, with the sequencer at transistor level and the design as it then
+stood. At tt and fast_hot ngspice ran for 2 hours and 5 minutes of wall time
+without a result, and at slow_cold the first attempt stopped with "timestep
+too small" after 85 minutes and the second began from the start. The runs
+were stopped then, because their design was no longer the one being signed
+off and they could not finish within the working session. The deck was then
+run with the sequencer's RTL in Icarus (``--swap`` to arireg_rtl, which the
+slow-ramp configuration now uses). A 100 us ramp took 1063 to 1342 s of wall
+time for each corner on a shared machine, so a 1 ms ramp needs about 3 to
+4 hours for each corner. Three 1 ms runs with the RTL were started and were
+stopped after 25 minutes to leave the machine to the clean-clone CI run,
+without a result.
+
+Fix: ``make slow-ramp-short`` runs the same testbench on a ramp from 0 V to
+3.0 V in 100 us at the three corners, and its page (doc/slow_ramp_100us.rst)
+stands for the slow ramp until a 1 ms run has finished. On the guarded
+design with the fail-safe monitor (extracted core, sequencer RTL) PG came at
+VDD 2.984 to 3.000 V, FAULT stayed below 1e-5 of VDDL and VOUT peaked at
+1.209 V (fast_hot) to 1.216 V (slow_cold).
+
+
 Drawing the core
 ----------------
 
@@ -885,3 +907,26 @@ without dynamic gmin stepping, though not in all of them. One deck read
 0.35 nA with the default gmin and 1.1 pA with gmin=1e-14 (tt), while its
 operating point printed 1.1 pA, and one of 30 samples at fast_hot read
 0.857 nA against 0.36 to 0.46 nA for the others.
+
+
+Operating points of the ac benches with the supply guard
+--------------------------------------------------------
+
+Once the supply guard and the monitor's reference check were both in the
+analog blocks, the loop bench's first operating point failed at tt and
+5 mA (a singular matrix at the monitor's string, then "timestep too small"
+in ngspice's transient fallback), although the ac runs that followed
+regulated. With starting guesses for the monitor's internal nodes the new
+check of each ac run's own operating point stopped four of the six loop runs
+at slow_cold and fast_hot, with VOUT at 0.07 V and 0 V. The psrr bench,
+which had no such check, printed 20.5 dB and 58.2 dB from the same
+non-regulating points (loop and psrr, schematic with the extracted core).
+The guard's latch was set in those points (held_n at 0 V, the gate at VDD):
+it holds either state while en_pass is high, and in these benches en_pass is
+high from the start, so nothing clears it, and ngspice's transient fallback
+does not honour a starting guess.
+
+Fix: in the loop and psrr benches a 10 kOhm pull-up from VDD holds the
+latch's held_n clear, as every wake-up leaves it, and the psrr bench checks
+its ac run's own operating point as the loop bench does. Both then regulate
+at every corner and load (1.1993 to 1.2014 V).

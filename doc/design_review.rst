@@ -198,8 +198,11 @@ with stated slews, and a shorter CI run. Figures are from the schematics.
        FAULT.
      - tests/sequencer.test, case 9: VDD_OK low for 50 us with EN high, no
        FAULT (Icarus). make slow-ramp: the whole regulator on the 1 ms
-       ramp, recorded in the design notes. The 1 ms run did not finish within the
-       time it was given and is on the pending list.
+       ramp, recorded in the design notes; the 1 ms run has not finished
+       within the time it was given. make slow-ramp-short: the same bench on
+       a 100 us ramp at every corner, with no FAULT, PG at VDD 2.98 to
+       3.00 V and VOUT at most 1.216 V (slow_cold; doc/slow_ramp_100us.rst,
+       sequencer RTL, extracted core).
    * - R17
      - medium
      - The CI run took 38 minutes and 180 CPU-minutes, most of it in
@@ -280,9 +283,9 @@ project. Where a finding is fixed, the test named here is the project's own.
        5 mA, 3.6 V to 2.4 V for 30 ns, VDD_OK never fell, VOUT fell to
        0.31 V and then peaked at 1.43 V (analog blocks). The Miller
        capacitor holds the pass gate to VOUT, not to VDD.
-     - Not fixed. Such glitches lie outside the stated supply slew, and a
-       gate-to-VDD coupling or a clamp on VOUT is work beyond this design.
-     - Open, on the pending list (supply_glitch).
+     - Fixed later by supply_guard (see R22). A gate-to-VDD coupling would
+       need about 1 nF.
+     - glitch at every corner (rows glitch_peak and glitch_pg_late).
    * - F5
      - medium
      - The supply testbenches run at 0 mA only. The analog blocks at 5 mA
@@ -292,22 +295,28 @@ project. Where a finding is fixed, the test named here is the project's own.
        schematic) showed the race that this finding feared: PG stayed high
        for 12 ns while VOUT fell to 0.73 V, because the interlock cuts the
        pass gate within 10 ns of VDD_OK falling and PG falls through
-       ls_down 15 ns later. Peaks stayed at 1.199 V. The interlock's VDD_OK
-       input needs a delay behind PG.
-     - Open, on the pending list (supply_dips_5ma).
+       ls_down 15 ns later. Peaks stayed at 1.199 V. Fixed later: the
+       interlock takes VDD_OK through an RC of about 125 ns (see R22).
+     - dip at 0 and 5 mA at every corner (row pg_after_vout_dip at both
+       loads).
    * - F6
      - low
      - On a 100 us ramp from 0 V with EN following VDD, VDD_OK is above
        VDD / 2 between about 0.5 V and 1.0 V (tt), because the tail and the
        second-stage load are off there. VOUT cannot exceed VDD, and the
        interlock also needs BIAS_OK.
-     - Not fixed.
-     - Open, on the pending list (monitor_fail_safe).
+     - Fixed later: a junction capacitor from the second stage's output
+       to VDD holds VDD_OK low while the monitor's current is still off.
+     - monitor: a 3 us ramp from 0 V with EN following VDD, 30 samples at
+       every corner (row monitor_ramp). Ramps of 100 us and 1 ms on the
+       monitor alone were run by hand (at most 0.15 V below 2.5 V,
+       slow_cold, schematic); they are not a project testbench.
    * - F7
      - low
      - With VREF at 0 V and EN high the monitor reads the supply as good.
-     - The README states that VREF must be valid before EN rises.
-     - none (a condition of use)
+     - Fixed later by the monitor's reference check (see R23).
+     - monitor (rows monitor_vref and monitor_vref_low); absent (rows
+       vref_late_off and vref_late_peak).
    * - F8
      - low
      - The monitor rows were read on a 50 mV/us ramp. At fast_hot the
@@ -384,15 +393,34 @@ built yet.
      - Not built yet.
    * - R22
      - high
-     - @R22_CASE@
-     - @R22_FIX@
-     - @R22_RUN@
+     - A 30 ns VDD glitch from 3.6 V to 2.4 V with 10 ns edges at 5 mA
+       took VOUT to 0.32 V and then 1.33 V (glitch, fast_hot, schematic
+       with the extracted core), because the monitor needs 100 to 300 ns to
+       see a falling supply and the gate was low when VDD returned. In a
+       dip at 5 mA PG stayed high for 12 ns with VOUT at 0.73 V.
+     - supply_guard: a memory of VDD (1 MOhm, 0.5 pF) and a wide PMOS that
+       sets a latch when VDD falls a threshold below it; the latch holds the
+       pass gate at VDD and pulls the VDD_OK of the interlock and the
+       sequencer low, and en_pass low clears it. The interlock takes VDD_OK
+       through an RC of about 125 ns, so PG falls first in a dip.
+     - glitch: 5 mA, glitches to 2.4 V and to 3.0 V at every corner (rows
+       glitch_peak and glitch_pg_late); dip at 0 and 5 mA (rows ramp_peak,
+       dip_peak, trip_peak, pg_after_vout_dip).
    * - R23
      - medium
      - With VREF low, VOUT and PG follow it, and with VREF at 0 V the monitor
        read the supply as good.
-     - @R23_FIX@
-     - @R23_RUN@
+     - vdd_monitor compares VREF with a string node at 0.109 x VDD, with
+       its own stage and hysteresis, and holds VDD_OK low below it. The
+       README and the datasheet state that VOUT, PG and the trips follow
+       VREF above that. The model's trips and power-good threshold scale
+       with VREF, and its monitor reads a missing VREF as supply low.
+     - monitor: VREF falling, held at 0 V through an enable and rising,
+       30 samples at every corner (rows monitor_vref, monitor_vref_low);
+       absent: VREF rising 10 us after EN with the whole regulator (rows
+       vref_late_off, vref_late_peak, no FAULT); seqbench: VREF late and
+       VREF at 0.5 V. EN rising while VREF is already at 0.1 to 0.3 V gives
+       a short VDD_OK pulse and is on the pending list.
    * - R24
      - medium
      - PG and FAULT move only with clock edges, so with CLK stopped and EN
