@@ -22,7 +22,7 @@ Rref vref_source vref 1k
 * load sink, the only ideal element: none during start-up, because a sink at 0 V
 * would pull the output negative, then 0 mA and 5 mA, each settled in its window;
 * the run's own load is the window at iload
-.param t_zero=7u t_ramp=2u t_five=14u t_window=1u
+.param t_zero=7u t_ramp=2u t_five=13u t_window=1u
 .csparam t_zero={t_zero} t_five={t_five} t_window={t_window} t_stop={t_five + t_window} iload={iload}
 Iload vout 0 pwl(0 0 {t_zero + t_window} 0 {t_zero + t_window + t_ramp} 5m)
 

@@ -50,7 +50,7 @@ Xload vdd_ok 0 cparasitic c=5f
 .control
 set num_threads=1
 save v(vdd) v(en) v(vref) v(vdd_ok) i(Vdd)
-tran 1n $&t_stop 0 20n
+tran 1n $&t_stop 0 10n
 
 let ok_margin = v(vdd_ok) - v(vdd) / 2
 

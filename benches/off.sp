@@ -1,7 +1,7 @@
 off: power-down current, asleep with the clock running, then after power-good with the clock stopped
 .include ../spice/arireg.spice
 .param t_sleep=3u t_enable={t_sleep} t_fall={t_enable + 8.5u} t_clock_stop={t_fall + 50n}
-.param t_stop={t_fall + 10u}
+.param t_stop={t_fall + 7u}
 .csparam t_sleep={t_sleep} t_fall={t_fall} t_stop={t_stop} logic_high={vddl}
 
 * supplies

@@ -1,7 +1,7 @@
 top: whole regulator with its sequencer, from enable to power-good and settled
 .include ../spice/arireg.spice
 .param iload=0
-.param t_enable=1u t_stop=11.5u t_window=1.5u
+.param t_enable=1u t_stop=11u t_window=1u
 .csparam t_enable={t_enable} t_stop={t_stop} t_window={t_window} logic_high={vddl}
 
 * supplies

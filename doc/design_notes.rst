@@ -930,3 +930,40 @@ Fix: in the loop and psrr benches a 10 kOhm pull-up from VDD holds the
 latch's held_n clear, as every wake-up leaves it, and the psrr bench checks
 its ac run's own operating point as the loop bench does. Both then regulate
 at every corner and load (1.1993 to 1.2014 V).
+
+CI time
+-------
+
+The whole-regulator transients with the sequencer's gates at transistor
+level took most of CI's processor time. The sequencer's RTL now runs inside
+ngspice in absent, dip, glitch, loadstep and the model bench's wake-up (see
+above), the model's parameters have a bench of their own (modelfit), so the
+one-plate Miller fault reruns no transient, and dcload reads its 0 mA and
+5 mA windows from one start-up. The first clean-clone run with these changes
+and with the new glitch bench, the dip bench at 5 mA and the late reference
+in absent took 26 minutes and 171.9 processor-minutes on 8 cores, above the
+budget of 150. By bench (processes of the run sampled every half second):
+top 43.8, dip 30.5, off 21.2, dcload 17.8, monitor 12.7, glitch 9.4,
+loadstep 7.5, model 7.4 and absent 7.2 minutes, the rest 14.
+
+Three ways to cheaper transistor-level steps were tried on the top deck at tt,
+0 mA, and none was kept. KLU in place of ngspice's sparse solver simulated
+at about the same rate (29 against 32 s of processor time a simulated
+microsecond) and stopped with "timestep too small" at 3.15 us. trtol=20 took
+241 s against 330 s, but PG came one clock earlier and the VDDL current
+read 4 % higher, which is the kind of drift that looser tolerances caused
+before. Clock edges of 3 ns in place of 1 ns ended the run early without PG.
+
+Fix: the settled windows and waits were cut to what their figures need.
+top's settled window is the last 1 us of 11 us (it was the last 3 us of
+14 us; PG comes at most 9.55 us into the run, slow_cold, 5 mA), dcload's
+windows are at 7 and 13 us, off waits 8.5 us from EN to its fall (PG comes
+2.35 us before it at slow_cold, 105 C) and 7 us after it, dip falls from
+11.5 us, absent waits 8.5 us after VREF, and dip and glitch try a 10 ns
+maximum step first. Three cuts were undone. Sleeping for 2 us in off read
+1.862 uA at fast_hot, 105 C, against 1.821 uA after 3 us. 6 us of absent
+VDDL read 0.647 uA against 0.418 uA after 8 us. A 20 ns maximum step in the
+monitor's slow ramps gave the same trips within 0.1 mV at the three corners
+without mismatch, but in the clean-clone run 6 of its 90 mismatch runs
+stopped with "timestep too small" at the supply node, so the monitor keeps
+10 ns.
