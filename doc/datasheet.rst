@@ -15,9 +15,11 @@ Every figure in this datasheet comes from SG13G2 simulations in ngspice. A
 figure names the testbench, the corner and the netlist that gave it. The
 error amplifier and the reference are drawn, and their extracted netlists
 (devices and wiring capacitance) are simulated wherever they appear. The
-supply monitor, pass stage, divider, level shifters and the sequencer are
-schematics, the sequencer as the transistor netlists of its synthesised
-standard cells.
+supply monitor, supply guard, pass stage, divider, level shifters and the
+sequencer are schematics. The sequencer is simulated as the transistor
+netlists of its synthesised standard cells in top and off, and as its RTL
+in Icarus inside ngspice, behind transistor-level kit buffers, in the other
+benches that clock it (marked RTL sequencer).
 
 Block diagram
 -------------
@@ -108,8 +110,12 @@ below it. The set latch holds the pass gate at VDD and pulls the VDD_OK of the
 interlock and the sequencer low, so PG falls at once and the regulator comes
 back through its ordinary wake-up when the sequencer has cleared the latch
 with en_pass. Without it, a 30 ns glitch from 3.6 V to 2.4 V at 5 mA took
-VOUT to 0.32 V and then 1.33 V. A shallow in-range glitch at tt (3.3 V to
-3.0 V) does not set the latch, and the loop rides it.
+VOUT to 0.32 V and then 1.33 V. The latch sets for falls of about 0.53 V
+(fast_hot) to 0.80 V (slow_cold), so at tt a glitch from 3.3 V to 3.0 V is
+ridden by the loop (VOUT down to 0.94 V for 45 ns with PG high), while at
+fast_hot a glitch from 3.6 V to 3.0 V restarts the regulator. With 30 ns
+glitches to 2.4 V and to 3.0 V at 5 mA VOUT stays at or below 1.275 V
+(glitch, slow_cold, RTL sequencer, extracted core).
 
 VOUT and the power-good threshold are set by VREF: the loop regulates
 2 x VREF and the comparator compares a tap of VOUT with VREF, so with VREF at
@@ -148,23 +154,23 @@ distance from the result to the limit.
      - top at tt, extracted core
    * - function: the same at every corner
      - at most 3 %
-     - 0.117 % (fast_hot, 0 mA)
-     - 2.88 %
+     - 0.200 % (slow_cold, 5 mA)
+     - 2.80 %
      - top, extracted core
    * - vout_0ma: VOUT at 0 mA, 3 sigma of 30 mismatch samples
      - 1.164 to 1.236 V
-     - 1.193 to 1.210 V (fast_hot)
-     - 26 mV
+     - 1.193 to 1.211 V (fast_hot)
+     - 25 mV
      - dcload, extracted core
    * - vout_5ma: VOUT at 5 mA, 3 sigma of 30 mismatch samples
      - 1.164 to 1.236 V
-     - 1.193 to 1.208 V (slow_cold)
-     - 28 mV
+     - 1.191 to 1.209 V (fast_hot)
+     - 27 mV
      - dcload, extracted core
    * - wake: EN to VOUT within 2 %, 5 mA
      - at most 10 us
-     - 7.50 us (slow_cold)
-     - 2.50 us
+     - 7.57 us (slow_cold)
+     - 2.43 us
      - top, extracted core
    * - phase_margin, 0 and 5 mA
      - at least 45 deg
@@ -173,8 +179,8 @@ distance from the result to the limit.
      - loop, extracted core
    * - quiescent: VDD current at 0 mA, divider included, tt
      - at most 70 uA
-     - 56.5 uA
-     - 13.5 uA
+     - 56.9 uA
+     - 13.1 uA
      - top at tt, extracted core
    * - power_down: VDD and VDDL current at 105 C, CLK running
      - at most 2 uA
@@ -198,9 +204,9 @@ distance from the result to the limit.
      - bias, extracted ptat_ref
    * - model_agreement: wake-up of the model against the transistors, 5 mA
      - at most 15 %
-     - 0.78 % (fast_hot)
-     - 14.2 %
-     - model, model and extracted core
+     - 2.88 % (fast_hot)
+     - 12.1 %
+     - model, model and RTL sequencer with extracted core
    * - logic_bench: failures of the sequencer's bench
      - 0
      - 0
@@ -228,8 +234,8 @@ distance from the result to the limit.
      - flow, routed sequencer
    * - wake_fast (stretch): EN to VOUT within 2 %, 5 mA
      - at most 3 us
-     - 7.50 us (slow_cold), missed
-     - -4.50 us
+     - 7.57 us (slow_cold), missed
+     - -4.57 us
      - top, extracted core
    * - psrr (stretch): supply rejection at 100 kHz, 0 and 5 mA
      - at least 30 dB
@@ -264,7 +270,7 @@ power-good timing.
      - at most 0.45 MHz
      - 0.420 MHz
      - 0.030 MHz
-     - model, extracted core
+     - modelfit, extracted core
    * - wake_peak: VOUT peak during wake-up
      - at most 1.32 V
      - 1.209 V (slow_cold, 0 mA)
@@ -277,34 +283,54 @@ power-good timing.
      - top, extracted core
    * - absent_peak: VOUT peak with VDDL absent, VDD to 3.6 V
      - at most 1.32 V
-     - 0.385 V (slow_cold)
-     - 0.935 V
-     - absent, extracted core
+     - 0.383 V (slow_cold)
+     - 0.937 V
+     - absent, RTL sequencer, extracted core
    * - absent_current: supply current with VDDL absent
      - at most 2 uA
-     - 0.41 uA (slow_cold)
-     - 1.59 uA
-     - absent, extracted core
-   * - ramp_peak: VOUT peak, 3 us VDD ramp with EN high
+     - 0.42 uA (slow_cold)
+     - 1.58 uA
+     - absent, RTL sequencer, extracted core
+   * - vref_late_off: VOUT with EN high while VREF is at 0 V
+     - at most 0.1 V
+     - 0.073 V (slow_cold)
+     - 27 mV
+     - absent, RTL sequencer, extracted core
+   * - vref_late_peak: VOUT peak once VREF rises 10 us after EN
      - at most 1.32 V
-     - 1.206 V (slow_cold)
-     - 114 mV
-     - dip, extracted core
+     - 1.205 V (slow_cold)
+     - 115 mV
+     - absent, RTL sequencer, extracted core
+   * - ramp_peak: VOUT peak, 3 us VDD ramp with EN high, 0 and 5 mA
+     - at most 1.32 V
+     - 1.207 V (slow_cold, 0 mA)
+     - 113 mV
+     - dip, RTL sequencer, extracted core
    * - trip_peak: VOUT peak, VDD 2 us just below the monitor's trip
      - at most 1.32 V
-     - 1.201 V (fast_hot)
+     - 1.201 V (fast_hot, 0 mA)
      - 119 mV
-     - dip, extracted core
+     - dip, RTL sequencer, extracted core
    * - dip_peak: VOUT peak, VDD dip to 1.0 V and return in 1 us
      - at most 1.32 V
-     - 1.202 V (fast_hot)
+     - 1.202 V (fast_hot, 0 mA)
      - 118 mV
-     - dip, extracted core
+     - dip, RTL sequencer, extracted core
    * - pg_after_vout_dip: lowest VOUT while PG is high, ramp and dips
      - at least 1.14 V
-     - 1.180 V (slow_cold)
-     - 40 mV
-     - dip, extracted core
+     - 1.179 V (slow_cold, 5 mA)
+     - 39 mV
+     - dip, RTL sequencer, extracted core
+   * - glitch_peak: VOUT peak, 30 ns VDD glitches to 2.4 V and to 3.0 V, 5 mA
+     - at most 1.32 V
+     - 1.275 V (slow_cold)
+     - 45 mV
+     - glitch, RTL sequencer, extracted core
+   * - glitch_pg_late: PG high with VOUT below 1.14 V, the same glitches
+     - at most 1.0 us
+     - 0.051 us (slow_cold)
+     - 0.95 us
+     - glitch, RTL sequencer, extracted core
    * - range_low, range_high: VDD 3.6 to 3.0 to 3.6 V at 0.05 V/us
      - 1.164 to 1.236 V
      - 1.179 to 1.220 V (slow_cold)
@@ -319,26 +345,46 @@ power-good timing.
      - at most 1.0 us
      - 0.74 us (slow_cold)
      - 0.26 us
-     - loadstep, extracted core
+     - loadstep, RTL sequencer, extracted core
    * - monitor_fall: VDD_OK falling trip, 3 sigma of 30 samples
      - 2.65 to 2.85 V
-     - 2.691 to 2.832 V (fast_hot)
+     - 2.691 to 2.831 V (fast_hot)
      - 18 mV
      - monitor, schematic
    * - monitor_rise: VDD_OK rising trip, 3 sigma of 30 samples
      - 2.75 to 2.95 V
-     - 2.759 to 2.906 V (slow_cold)
-     - 9 mV
+     - 2.761 to 2.908 V (slow_cold)
+     - 11 mV
      - monitor, schematic
    * - monitor_safe: VDD_OK while disabled or below 2.5 V
      - at most 0.3 V
-     - 0.037 V (fast_hot)
-     - 0.263 V
+     - 0.014 V (fast_hot)
+     - 0.286 V
      - monitor, schematic
    * - monitor_start: enable to VDD_OK
      - at most 1 us
-     - 0.72 us (slow_cold)
-     - 0.28 us
+     - 0.82 us (slow_cold)
+     - 0.18 us
+     - monitor, schematic
+   * - monitor_ramp: VDD_OK below 2.5 V, 3 us ramp from 0 V, EN following VDD, 30 samples
+     - at most 0.3 V
+     - 0.079 V (slow_cold)
+     - 0.221 V
+     - monitor, schematic
+   * - monitor_vref: VREF at which VDD_OK is released, 30 samples
+     - 0.25 to 0.50 V
+     - 0.347 to 0.450 V (fast_hot highest)
+     - 50 mV
+     - monitor, schematic
+   * - monitor_vref_low: VDD_OK while VREF is below 0.25 V, 30 samples
+     - at most 0.3 V
+     - 0.006 V (fast_hot)
+     - 0.294 V
+     - monitor, schematic
+   * - monitor_edges: VDD_OK edges through the monitor bench, 30 samples
+     - exactly 8
+     - 8 in every run
+     - none
      - monitor, schematic
 
 Curves
@@ -429,7 +475,7 @@ slow_cold the monitor needs about 0.7 us (monitor, schematic), the sequencer's
 waits from EN to en_amp are about 21 clocks, 2.1 us (top, extracted core),
 and the amplifier slews the gate by about 1.3 V with 7 uA into the 12 pF of
 the Miller capacitor and the gate, about 2.2 us (model bench, slow_cold),
-before the loop settles to 2 %. The result is 7.50 us at 5 mA (top, extracted core).
+before the loop settles to 2 %. The result is 7.57 us at 5 mA (top, extracted core).
 
 Real-number model
 -----------------

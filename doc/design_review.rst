@@ -437,13 +437,22 @@ built yet.
        value is the operating point's VOUT. The bench fails when it is more
        than 3 % from 1.20 V.
      - loop: vout_op_voltage_v and vout_op_current_v at every corner and
-       load. @R25_RUN@
+       load. In the clean-clone run every ac run regulated at 1.1993 to
+       1.2014 V. The psrr bench checks its ac run the same way.
    * - R26
      - medium
      - CI took about 210 CPU-minutes, twice its aim, mostly in clocked
        transients with the sequencer's gates at transistor level.
-     - @R26_FIX@
-     - @R26_RUN@
+     - The sequencer's RTL runs in Icarus inside ngspice (d_cosim) behind
+       transistor-level kit buffers in absent, dip, glitch, loadstep and the
+       model bench's wake-up; the model's parameters have a bench of their
+       own (modelfit), which the Miller fault reruns; dcload reads both
+       loads from one start-up; windows and waits are cut to what their
+       figures need (see the design notes). top and off keep the gates.
+     - .ci/run prints its time: 20 minutes and 149.0 CPU-minutes on 8
+       cores in the clean-clone run, inside the budget of 150 and above
+       the aim of 100 (pending row ci_time). The README gives CPU-minutes
+       by bench.
    * - R27
      - low
      - The power-down margin is 0.18 uA for the cells of the output setting,
