@@ -99,7 +99,8 @@ Supply edges and reference
 
 A supply dip below the monitor's falling trip (about 2.76 V) sends the
 sequencer back to its bias step. VDD_OK reaches the pass stage's interlock
-through an RC of about 125 ns, so that PG, which falls through its level
+through an RC that delays its fall by 53 to 131 ns (pass stage alone,
+fast_hot to slow_cold, schematic), so that PG, which falls through its level
 shifter and the synchronisers' clear within tens of nanoseconds, is low
 before the pass gate is cut, also at 5 mA.
 
@@ -110,7 +111,8 @@ below it. The set latch holds the pass gate at VDD and pulls the VDD_OK of the
 interlock and the sequencer low, so PG falls at once and the regulator comes
 back through its ordinary wake-up when the sequencer has cleared the latch
 with en_pass. Without it, a 30 ns glitch from 3.6 V to 2.4 V at 5 mA took
-VOUT to 0.32 V and then 1.33 V. The latch sets for falls of about 0.53 V
+VOUT to 0.32 V and then 1.33 V (glitch, fast_hot, extracted core, before
+the guard). The latch sets for falls of about 0.53 V
 (fast_hot) to 0.80 V (slow_cold), so at tt a glitch from 3.3 V to 3.0 V is
 ridden by the loop (VOUT down to 0.94 V for 45 ns with PG high), while at
 fast_hot a glitch from 3.6 V to 3.0 V restarts the regulator. With 30 ns
@@ -120,7 +122,8 @@ glitches to 2.4 V and to 3.0 V at 5 mA VOUT stays at or below 1.275 V
 VOUT and the power-good threshold are set by VREF: the loop regulates
 2 x VREF and the comparator compares a tap of VOUT with VREF, so with VREF at
 0.5 V the output is 1.00 V and PG rises near 0.95 V. The supply monitor's
-trips follow VREF too (about 4.61 x VREF falling and 4.72 x VREF rising). The
+trips follow VREF too (about 4.61 x VREF falling and 4.72 x VREF rising;
+monitor, tt, schematic). The
 monitor holds VDD_OK low while VREF is below about 0.11 x VDD (0.33 V at
 3.0 V, 0.40 V at 3.6 V), so a reference that arrives after EN delays the
 wake-up and leaves no FAULT: the bias time-out runs only while VDD_OK is

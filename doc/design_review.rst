@@ -402,7 +402,7 @@ built yet.
        sets a latch when VDD falls a threshold below it; the latch holds the
        pass gate at VDD and pulls the VDD_OK of the interlock and the
        sequencer low, and en_pass low clears it. The interlock takes VDD_OK
-       through an RC of about 125 ns, so PG falls first in a dip.
+       through an RC (53 to 131 ns), so PG falls first in a dip.
      - glitch: 5 mA, glitches to 2.4 V and to 3.0 V at every corner (rows
        glitch_peak and glitch_pg_late); dip at 0 and 5 mA (rows ramp_peak,
        dip_peak, trip_peak, pg_after_vout_dip).

@@ -104,7 +104,7 @@ The comparator's inputs are VREF on INP and vpg on INN, so its output (VOUT_LOW)
 
 EN low (or RST_N low) clears every enable, PG and FAULT at once, without a clock. BIAS_OK and VDD_OK clear their synchronisers as they fall, so PG drops at once and the sequencer returns to its bias step on the next clock, however short the fall. FAULT is raised if BIAS_OK has not come within 40 clocks while VDD_OK is high, or power-good within 100 clocks of en_pass or of its loss. FAULT stays high until EN falls, also when power-good returns, and the sequencer keeps trying.
 
-The pass stage holds its gate at VDD unless EN_PASS, EN_AMP, BIAS_OK and VDD_OK are all high, and every ls_up output settles low while VDDL is absent. vdd_monitor compares a tap of VDD with VREF: VDD_OK falls at 2.758 to 2.773 V and rises at 2.829 to 2.844 V over the three corners without mismatch (monitor, 10 mV/us ramp, schematic), so a supply dip below the falling trip (about 2.76 V) restarts the whole sequence from the bias step, while a dip that stays above it is ridden by the loop at the stated supply slew. The VDD_OK that the interlock sees is delayed by about 125 ns (an RC in the pass stage), so that PG, which falls through ls_down and the synchronisers' clear within tens of nanoseconds, drops before the pass gate is cut in a dip at full load.
+The pass stage holds its gate at VDD unless EN_PASS, EN_AMP, BIAS_OK and VDD_OK are all high, and every ls_up output settles low while VDDL is absent. vdd_monitor compares a tap of VDD with VREF: VDD_OK falls at 2.758 to 2.773 V and rises at 2.829 to 2.844 V over the three corners without mismatch (monitor, 10 mV/us ramp, schematic), so a supply dip below the falling trip (about 2.76 V) restarts the whole sequence from the bias step, while a dip that stays above it is ridden by the loop at the stated supply slew. The VDD_OK that the interlock sees falls 53 to 131 ns late (an RC in the pass stage; pass stage alone, fast_hot to slow_cold, schematic), so that PG, which falls through ls_down and the synchronisers' clear within tens of nanoseconds, drops before the pass gate is cut in a dip at full load.
 
 The monitor needs 100 to 300 ns to see a falling supply, so a fast glitch passes it. supply_guard keeps a memory of VDD on 0.5 pF behind 1 MOhm. A wide PMOS with its source on the memory and its gate on VDD conducts once VDD has fallen below the memory by about a threshold voltage, and sets a latch while en_pass is high. The set latch holds the pass gate at VDD and pulls the VDD_OK seen by the pass stage and the sequencer low, so PG falls at once and the sequence restarts from its bias step. en_pass low clears the latch, and the regulator comes back through its ordinary wake-up instead of a gate that was left low when VDD returned.
 
