@@ -296,7 +296,7 @@ project. Where a finding is fixed, the test named here is the project's own.
        for 12 ns while VOUT fell to 0.73 V, because the interlock cuts the
        pass gate within 10 ns of VDD_OK falling and PG falls through
        ls_down 15 ns later. Peaks stayed at 1.199 V. Fixed later: the
-       interlock takes VDD_OK through an RC of about 125 ns (see R22).
+       interlock takes VDD_OK through an RC, 53 to 131 ns (see R22).
      - dip at 0 and 5 mA at every corner (row pg_after_vout_dip at both
        loads).
    * - F6
