@@ -75,7 +75,7 @@ Each figure is the worst over the three corners of the specification (tt: 3.3 V,
 
 The two stretch rows are out of reach with a Miller-compensated loop and gate nothing: PSRR at 100 kHz is about 1 / (1 + f_u / 100 kHz), and a wake-up within 3 us would need the sequencer's waits and the Miller slew to fit in under 1 us.
 
-The clean-clone run of `.ci/run` ended SIGNOFF PASS for arireg (every row of the specification and of the project's own met, the three planted faults of arireg caught), ota_p and ptat_ref (DRC, LVS, extraction and their rows at the three corners, the planted layout fault caught). It took 20 minutes of wall time and 149.0 CPU-minutes on 8 cores, inside the budget of 150 CPU-minutes and above the aim of about 100. The specification's stretch rows wake_fast and psrr are printed and missed.
+The clean-clone run of `.ci/run` ended SIGNOFF PASS for arireg (every row of the specification and of the project's own met, the three planted faults of arireg caught), ota_p and ptat_ref (DRC, LVS, extraction and their rows at the three corners, the planted layout fault caught). It took 20 minutes of wall time and 149.0 CPU-minutes on 8 cores, inside the budget of 150 CPU-minutes and above the aim of about 100; a second clean-clone run, of the documents that report it, took 19 minutes and 140.0 CPU-minutes. The specification's stretch rows wake_fast and psrr are printed and missed.
 
 CPU-minutes by bench in that run, summed over the processes of each bench (user and system time, sampled every half second, so runs shorter than that are missed):
 
