@@ -121,7 +121,8 @@ glitches to 2.4 V and to 3.0 V at 5 mA VOUT stays at or below 1.275 V
 
 VOUT and the power-good threshold are set by VREF: the loop regulates
 2 x VREF and the comparator compares a tap of VOUT with VREF, so with VREF at
-0.5 V the output is 1.00 V and PG rises near 0.95 V. The supply monitor's
+0.5 V the output is 1.00 V and PG rises near 0.95 V (seqbench, real-number
+model: VOUT 1.002 V when PG rose). The supply monitor's
 trips follow VREF too (about 4.61 x VREF falling and 4.72 x VREF rising;
 monitor, tt, schematic). The
 monitor holds VDD_OK low while VREF is below about 0.11 x VDD (0.33 V at

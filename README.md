@@ -100,7 +100,7 @@ Each block's shortest bench was also run once at the crossings of the ranges (ss
 
 The sequencer leaves every block off while EN is low, and its clock passes through the kit's clock-gate cell with EN as the gate, so no flip-flop toggles in deep sleep whether or not CLK runs. When EN rises it asserts en_bias and waits until BIAS_OK from the reference and VDD_OK from the supply monitor, each synchronised by two flip-flops, have held for 12 clocks. It then asserts en_amp, waits 5 clocks (0.5 us) and asserts en_pass. The error amplifier pulls the pass gate down from VDD and the loop takes VOUT to 2 x VREF. Power-good is asserted once the comparator has reported VOUT above 95 % of 1.20 V on 4 consecutive synchronised clocks while en_pass is asserted, and cleared after it reports VOUT low on 2 consecutive clocks.
 
-The comparator's inputs are VREF on INP and vpg on INN, so its output (VOUT_LOW) is high while VOUT is below 1.14 V. A disabled ota_p drives its output to VDD, so the comparator reads as "VOUT low" until it is enabled and has settled. Its threshold is a tap of VOUT against VREF, so power-good, like VOUT, follows VREF: with VREF at 0.5 V, PG rises with VOUT near 0.95 V. The supply monitor holds VDD_OK low while VREF is missing (below about 0.11 x VDD), so a late reference delays the wake-up instead.
+The comparator's inputs are VREF on INP and vpg on INN, so its output (VOUT_LOW) is high while VOUT is below 1.14 V. A disabled ota_p drives its output to VDD, so the comparator reads as "VOUT low" until it is enabled and has settled. Its threshold is a tap of VOUT against VREF, so power-good, like VOUT, follows VREF: with VREF at 0.5 V the output settles at 1.00 V and PG rises near 0.95 V (seqbench, real-number model: VOUT 1.002 V when PG rose). The supply monitor holds VDD_OK low while VREF is missing (below about 0.11 x VDD), so a late reference delays the wake-up instead.
 
 EN low (or RST_N low) clears every enable, PG and FAULT at once, without a clock. BIAS_OK and VDD_OK clear their synchronisers as they fall, so PG drops at once and the sequencer returns to its bias step on the next clock, however short the fall. FAULT is raised if BIAS_OK has not come within 40 clocks while VDD_OK is high, or power-good within 100 clocks of en_pass or of its loss. FAULT stays high until EN falls, also when power-good returns, and the sequencer keeps trying.
 
