@@ -6,7 +6,6 @@ dcload: regulated output against load current, analog blocks with enables high
 .include ../spice/pass_stage.spice
 .include ../spice/divider.spice
 .include ../spice/arireg.spice
-.param iload=0
 * 1 TOhm from every node keeps the all-off operating point from going singular
 * in the divider's rhigh units
 .option method=gear reltol=1e-4 rshunt=1e12
@@ -20,10 +19,9 @@ Vref vref_source 0 0.6
 Rref vref_source vref 1k
 
 * load sink, the only ideal element: none during start-up, because a sink at 0 V
-* would pull the output negative, then 0 mA and 5 mA, each settled in its window;
-* the run's own load is the window at iload
+* would pull the output negative, then 0 mA and 5 mA, each settled in its window
 .param t_zero=7u t_ramp=2u t_five=13u t_window=1u
-.csparam t_zero={t_zero} t_five={t_five} t_window={t_window} t_stop={t_five + t_window} iload={iload}
+.csparam t_zero={t_zero} t_five={t_five} t_window={t_window} t_stop={t_five + t_window}
 Iload vout 0 pwl(0 0 {t_zero + t_window} 0 {t_zero + t_window + t_ramp} 5m)
 
 Xdut vdd 0 vref enable enable enable vout vfb vfb bias_ok vdd_ok vout_low arireg_analog
@@ -47,21 +45,21 @@ let window_from = t_five
 let window_to = t_five + t_window
 .include measure/window.ctl
 let vout_5ma = window_mean
+echo "vout_0ma = $&vout_0ma"
+echo "vout_5ma = $&vout_5ma"
 
-* the run's load picks its window
-if (iload ne 0) & (abs(iload - 5m) gt 1u)
-  echo "error: the windows hold 0 mA and 5 mA only, not iload = $&iload A"
-  quit 1
-end
-let at_five = iload gt 0.0025
-let vout_here = at_five * vout_5ma + (1 - at_five) * vout_0ma
-let window_from = at_five * t_five + (1 - at_five) * t_zero
-let window_to = window_from + t_window
+* divider ratio in both windows
 let window_wave = v(vfb) / v(vout)
+let window_from = t_zero
+let window_to = t_zero + t_window
 .include measure/window.ctl
-let ratio_here = window_mean
-echo "vout = $&vout_here"
-echo "vfb_ratio = $&ratio_here"
+let vfb_ratio_0ma = window_mean
+let window_from = t_five
+let window_to = t_five + t_window
+.include measure/window.ctl
+let vfb_ratio_5ma = window_mean
+echo "vfb_ratio_0ma = $&vfb_ratio_0ma"
+echo "vfb_ratio_5ma = $&vfb_ratio_5ma"
 
 * load regulation from 0 to 5 mA
 let load_reg_mv = 1000 * abs(vout_0ma - vout_5ma)
