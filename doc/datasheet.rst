@@ -4,7 +4,7 @@ arireg datasheet
 arireg is a 1.20 V linear regulator for the switchable core domain of a
 low-power microcontroller on IHP SG13G2. It runs from a 3.0 to 3.6 V supply
 (VDD) over -20 to 105 C, delivers 0 to 5 mA, and is switched off in deep
-sleep. A sg13_hv PMOS pass device is driven by a symmetric P-input OTA that
+sleep. An sg13_hv PMOS pass device is driven by a symmetric P-input OTA that
 is biased from a self-biased PTAT reference, so that the amplifier's
 transconductance stays flat over temperature. A second instance of the same
 OTA is the power-good comparator. A supply monitor keeps the pass device off

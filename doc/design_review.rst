@@ -468,3 +468,45 @@ built yet.
        the README says which dips restart the sequence and that PG follows
        VREF.
      - none
+
+Review of the supply protection as built
+----------------------------------------
+
+Once the supply guard, the monitor's reference check and the interlock's
+delayed VDD_OK were built, they were reviewed against supply events and
+mode changes, and the clean-clone CI of that tree was measured on a second
+machine of the same kind. The whole regulator was run on glitches of other
+depths and widths outside the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R29
+     - medium
+     - Glitches between the monitor's trip and the guard's threshold, 60 to
+       250 ns long, were estimated to pass both detectors. Runs at tt and
+       slow_cold (0.5 to 0.65 V falls for 100 to 200 ns) restarted the
+       regulator with no overshoot.
+     - None in the circuit.
+     - Not built yet: a third glitch in the glitch bench, VDD to 2.65 V for
+       150 ns, with the pass stage drawn.
+   * - R30
+     - medium
+     - The tree that took 140 to 149 CPU-minutes on one machine took 191
+       on another of the same kind.
+     - The benches with the sequencer's RTL take a digital clock that only
+       the RTL sees, and dcload reads its 0 mA and 5 mA rows from one run.
+     - .ci/run prints its time; the README gives CPU-minutes by bench.
+   * - R31
+     - low
+     - The sequencer cell's reason in the signoff configuration said that
+       its logic bench was pending, and the README's first paragraph read
+       "A sg13_hv PMOS".
+     - Corrected.
+     - none
