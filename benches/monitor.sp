@@ -1,4 +1,4 @@
-monitor: supply monitor from enable, slow trips, fast edges, a dip to 0.5 V and a ramp from 0 V with enable following the supply, and a missing reference
+monitor: supply monitor from enable, slow trips, fast edges, a dip to 0.5 V and a ramp from 0 V with enable following the supply, and a missing or low reference
 .param t_enable=1u t_ramp=3u v_top=3.0 v_low=2.5 v_high=3.1 v_step=2.55 v_dip=0.5 slow=0.01 fast=2
 .param t_top={t_ramp + max(vdd - v_top, 0.002) / fast * 1u}
 .param t_low={t_top + (v_top - v_low) / slow * 1u}
@@ -10,19 +10,24 @@ monitor: supply monitor from enable, slow trips, fast edges, a dip to 0.5 V and 
 .param t_dip_low={t_dip + (v_step - v_dip) / fast * 1u}
 .param t_dip_end={t_dip_low + 1u}
 .param t_dip_high={t_dip_end + (vdd - v_dip) / fast * 1u}
-.param v_ref=0.6 v_ref_missing=0.25 ref_slew=0.1
+.param v_ref=0.6 v_ref_missing=0.25 v_ref_held=0.24 ref_slew=0.1
 .param t_ref_fall={t_dip_high + 2u}
 .param t_ref_gone={t_ref_fall + v_ref / ref_slew * 1u}
 .param t_off={t_ref_gone + 0.5u}
 .param t_on={t_off + 1u}
 .param t_ref_rise={t_on + 1.5u}
-.param t_ref_back={t_ref_rise + v_ref / ref_slew * 1u}
+.param t_ref_hold={t_ref_rise + v_ref_held / ref_slew * 1u}
+.param t_off_held={t_ref_hold + 0.5u}
+.param t_on_held={t_off_held + 1u}
+.param t_ref_resume={t_on_held + 1.5u}
+.param t_ref_back={t_ref_resume + (v_ref - v_ref_held) / ref_slew * 1u}
 .param t_stop={t_ref_back + 1u}
 .param t_power=3u t_power_stop={t_power + 1.5u}
 .param power_up=0 keep={1 - power_up}
 .csparam t_enable={t_enable} t_ramp={t_ramp} t_top={t_top} t_low={t_low} t_high={t_high}
 .csparam t_edge={t_edge} t_dip_end={t_dip_end} t_stop={t_stop} supply={vdd}
-.csparam t_ref_fall={t_ref_fall} t_off={t_off} t_on={t_on} t_ref_rise={t_ref_rise}
+.csparam t_ref_fall={t_ref_fall} t_off={t_off} t_on={t_on}
+.csparam t_off_held={t_off_held} t_on_held={t_on_held} t_ref_resume={t_ref_resume}
 .csparam v_ref_missing={v_ref_missing} t_power_stop={t_power_stop}
 
 * supply with slow ramps at 10 mV/us for the trips, then 2 V/us edges
@@ -34,14 +39,15 @@ Vpower vdd_power 0 pwl(0 0 {t_power} {vdd * power_up})
 Rdd vdd_source vdd_sense 10
 Vdd vdd vdd_sense 0
 
-* enable low for the first microsecond and again while the reference is missing, otherwise a copy of the supply
+* enable low for the first microsecond and twice while the reference is missing, otherwise a copy of the supply
 Ven_step en_step 0 pwl(0 {power_up} {t_enable} {power_up} {t_enable + 3n} 1 {t_off} 1 {t_off + 3n} {power_up}
-+ {t_on} {power_up} {t_on + 3n} 1)
++ {t_on} {power_up} {t_on + 3n} 1 {t_off_held} 1 {t_off_held + 3n} {power_up} {t_on_held} {power_up} {t_on_held + 3n} 1)
 Ben en_source 0 v = v(en_step) * v(vdd_source)
 Ren en_source en 100
 
-* reference falling to 0 V at 0.1 V/us after the dip, held there, then back
-Vref vref_source 0 pwl(0 {v_ref} {t_ref_fall} {v_ref} {t_ref_gone} 0 {t_ref_rise} 0 {t_ref_back} {v_ref})
+* reference falling to 0 V at 0.1 V/us after the dip, held there, then back with a pause just below the missing level
+Vref vref_source 0 pwl(0 {v_ref} {t_ref_fall} {v_ref} {t_ref_gone} 0 {t_ref_rise} 0 {t_ref_hold} {v_ref_held}
++ {t_ref_resume} {v_ref_held} {t_ref_back} {v_ref})
 Rref vref_source vref 1k
 
 Xdut vdd 0 en vref vdd_ok vdd_monitor
@@ -108,7 +114,7 @@ echo "fall_delay_ns = $&fall_delay_ns"
 echo "rise_delay_ns = $&rise_delay_ns"
 
 * vdd_ok while disabled or below 2.5 V
-let disabled = (time lt t_enable) + (time ge t_off) * (time lt t_on)
+let disabled = (time lt t_enable) + (time ge t_off) * (time lt t_on) + (time ge t_off_held) * (time lt t_on_held)
 let unsafe = (disabled + (v(vdd) lt 2.5)) gt 0
 let ok_low_max_v = vecmax(unsafe * v(vdd_ok))
 echo "ok_low_max_v = $&ok_low_max_v"
@@ -125,7 +131,7 @@ echo "ioff_ua = $&ioff_ua"
 * reference at which vdd_ok falls and is released
 unlet lost_found release_found
 meas tran lost_found find v(vref) when ok_margin=0 fall=1 from=$&t_ref_fall to=$&t_off
-meas tran release_found find v(vref) when ok_margin=0 rise=1 from=$&t_ref_rise to=$&t_stop
+meas tran release_found find v(vref) when ok_margin=0 rise=1 from=$&t_ref_resume to=$&t_stop
 set require_vector = lost_found
 .include measure/require.ctl
 set require_vector = release_found
@@ -135,10 +141,15 @@ let vref_release_v = release_found
 echo "vref_lost_v = $&vref_lost_v"
 echo "vref_release_v = $&vref_release_v"
 
-* vdd_ok while the reference is missing, through its fall and an enable
+* vdd_ok while the reference is missing, through its fall and two enables
 let missing = (time gt t_ref_fall) * (v(vref) lt v_ref_missing)
 let ok_vref_low_max_v = vecmax(missing * v(vdd_ok))
 echo "ok_vref_low_max_v = $&ok_vref_low_max_v"
+
+* vdd_ok from the enable with the reference held below its missing level
+let held = (time ge t_on_held) * (time lt t_ref_resume)
+let ok_vref_enable_max_v = vecmax(held * v(vdd_ok))
+echo "ok_vref_enable_max_v = $&ok_vref_enable_max_v"
 
 * edges of vdd_ok over the time points, so that chatter at any trip shows
 let ok_high = ok_margin gt 0

@@ -128,7 +128,10 @@ monitor, tt, schematic). The
 monitor holds VDD_OK low while VREF is below about 0.11 x VDD (0.33 V at
 3.0 V, 0.40 V at 3.6 V), so a reference that arrives after EN delays the
 wake-up and leaves no FAULT: the bias time-out runs only while VDD_OK is
-high.
+high. It does so also when EN rises while VREF already sits at a low
+level, because the reference check is held in its "missing" state until the
+monitor's divider has settled. With VREF at 0.24 V VDD_OK stays below 3 mV
+(monitor_vref_enable, monitor, 30 samples at every corner, schematic).
 
 PG and FAULT move only on clock edges, so CLK must run while EN is high. With
 CLK stopped and EN high, an overload or a supply dip leaves PG as it was.
@@ -249,7 +252,9 @@ distance from the result to the limit.
 
 The project adds rows of its own for the conditions that a processor's
 supply imposes: supply ramps and dips, load slews, VDDL absent and the
-power-good timing.
+power-good timing. The monitor rows were measured again with ``signoff sim`` at
+the three corners and 30 mismatch samples after the reference check gained
+its hold at enable, and CI has not run them since.
 
 .. list-table::
    :header-rows: 1
@@ -352,44 +357,49 @@ power-good timing.
      - loadstep, RTL sequencer, extracted core
    * - monitor_fall: VDD_OK falling trip, 3 sigma of 30 samples
      - 2.65 to 2.85 V
-     - 2.691 to 2.831 V (fast_hot)
-     - 18 mV
-     - monitor, schematic
+     - 2.690 to 2.831 V (fast_hot)
+     - 19 mV
+     - monitor, schematic, signoff sim
    * - monitor_rise: VDD_OK rising trip, 3 sigma of 30 samples
      - 2.75 to 2.95 V
      - 2.761 to 2.908 V (slow_cold)
      - 11 mV
-     - monitor, schematic
+     - monitor, schematic, signoff sim
    * - monitor_safe: VDD_OK while disabled or below 2.5 V
      - at most 0.3 V
      - 0.014 V (fast_hot)
      - 0.286 V
-     - monitor, schematic
+     - monitor, schematic, signoff sim
    * - monitor_start: enable to VDD_OK
      - at most 1 us
-     - 0.82 us (slow_cold)
-     - 0.18 us
-     - monitor, schematic
+     - 0.84 us (slow_cold)
+     - 0.16 us
+     - monitor, schematic, signoff sim
    * - monitor_ramp: VDD_OK below 2.5 V, 3 us ramp from 0 V, EN following VDD, 30 samples
      - at most 0.3 V
-     - 0.079 V (slow_cold)
-     - 0.221 V
-     - monitor, schematic
+     - 0.078 V (slow_cold)
+     - 0.222 V
+     - monitor, schematic, signoff sim
    * - monitor_vref: VREF at which VDD_OK is released, 30 samples
      - 0.25 to 0.50 V
      - 0.347 to 0.450 V (fast_hot highest)
      - 50 mV
-     - monitor, schematic
+     - monitor, schematic, signoff sim
    * - monitor_vref_low: VDD_OK while VREF is below 0.25 V, 30 samples
      - at most 0.3 V
-     - 0.006 V (fast_hot)
-     - 0.294 V
-     - monitor, schematic
+     - 0.005 V (fast_hot)
+     - 0.295 V
+     - monitor, schematic, signoff sim
+   * - monitor_vref_enable: VDD_OK after EN rises with VREF held at 0.24 V, 30 samples
+     - at most 0.3 V
+     - 0.003 V (fast_hot)
+     - 0.297 V
+     - monitor, schematic, signoff sim
    * - monitor_edges: VDD_OK edges through the monitor bench, 30 samples
      - exactly 8
      - 8 in every run
      - none
-     - monitor, schematic
+     - monitor, schematic, signoff sim
 
 Curves
 ------

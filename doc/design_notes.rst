@@ -879,13 +879,75 @@ comparator of its own (0.2 uA from xqt). Its failures on the way
 - The reference pair raised the disabled leakage at fast_hot from 0.449 nA to
   0.455 nA. xsw is now 1 um long, and the figure is 0.401 nA.
 
-Still open: when EN rises while VREF is already there at 0.1 to 0.3 V,
-VDD_OK is high for up to 0.87 us (slow_cold, 0.3 V, hand run), because the
-tap passes VREF before sref, near the bottom of the string, has settled
-above it. With VREF at 0 V, as in the testbench, it stays low. The sequencer
-waits 12 clocks and the pass stage needs EN_PASS as well, so such a pulse
-releases nothing, but the monitor alone does not meet its own statement
-there. The case is on the pending list.
+A low VREF at enable gave a pulse on VDD_OK. When EN rises onto a string
+that starts from 0 V, the tap passes a low VREF within tens of nanoseconds,
+while sref, near the bottom, is still below it. The check's tail is strong
+at that moment because s8 is still low, so the check reads the reference as
+present at once, and with its 0.2 uA it needs several hundred nanoseconds to
+turn back after sref has passed VREF. The table gives the time for which
+VDD_OK was above VDD/2 after EN rose onto a discharged string with VREF held
+(first circuit, vdd_monitor alone, hand runs, schematic, no mismatch):
+
+=========  ===========  ===========  ===================
+VREF       tt           slow_cold    fast_hot
+=========  ===========  ===========  ===================
+0.05 V     none         none         none
+0.10 V     none         183 ns       none
+0.15 V     196 ns       287 ns       none (1.15 V peak)
+0.20 V     250 ns       372 ns       156 ns
+0.24 V     305 ns       454 ns       184 ns
+=========  ===========  ===========  ===================
+
+The pulse grows with VREF at every corner, and EN low for 1 us instead of a
+discharged string changed it by less than 10 %. The testbench therefore
+holds VREF at 0.24 V, just below the 0.25 V at which the reference counts as
+missing. There the first circuit read VDD_OK peaks of 3.45 V, 3.20 V and
+3.74 V and ten edges (monitor, tt, slow_cold and fast_hot, schematic, no
+mismatch).
+
+Fix: xnr2 takes its gate from ref_hold instead of en_n. ref_hold follows
+en_n through 0.68 MOhm of rhigh (xrd) onto 0.18 pF (xcd), so e2 is held low
+and the check reads "missing" until ref_hold has fallen to about a threshold
+voltage. With VREF at 0.6 V e2 is freed 0.28 us after EN at tt, 0.37 us at
+slow_cold and 0.19 us at fast_hot (hand runs). The resistor is rhigh like
+the string, so the hold follows the string's time constant over the corners.
+Slow_cold has the least margin, because xnr2 lets go at a higher gate
+voltage there and sref settles only 0.08 V above 0.25 V. Sizes of xcd with
+xrd fixed at 0.5 um by 250 um (hand runs, schematic, no mismatch, VREF held
+from 0.24 V upwards in steps of 20 mV, start-up with VREF at 0.6 V):
+
+====================  ===============================  =====================
+xcd                   Highest VREF without a pulse     Start-up, slow_cold
+====================  ===============================  =====================
+none, first circuit   below 0.10 V (slow_cold)         0.831 us
+8 um by 8 um          0.24 V (slow_cold)               0.837 us
+10 um by 10 um        0.30 V (slow_cold)               0.843 us
+11 um by 11 um        0.30 V (slow_cold)               0.846 us
+12 um by 12 um        0.32 V (slow_cold)               0.847 us
+16 um by 16 um        0.24 V, none higher was run      0.850 us
+====================  ===============================  =====================
+
+At 12 um the run with VREF at 0.6 V at fast_hot stopped with "timestep too
+small", and 16 um made the start-up at tt 0.64 us instead of 0.46 us. 11 um
+was kept. With it VDD_OK stays below 2.6 mV after the enable with VREF at
+0.24 V in every one of 30 mismatch samples at each corner (row
+monitor_vref_enable, monitor, schematic), and a trial with the testbench's
+held level moved to 0.28 V also held every sample at slow_cold (1.0 mV).
+
+The hold costs start-up time although the main comparator is unchanged.
+With VREF present, ref_n now falls about 0.4 us after EN instead of at once,
+and that edge pulls s8 down through the gate of xpr while the string is
+still settling. start_us at slow_cold went from 0.824 us to 0.841 us
+(monitor, schematic, no mismatch), and it is 0.771 to 0.939 us over 30
+samples. In a hand run with xpr's gate on a fixed bias, for diagnosis only,
+the start-up at slow_cold was 0.77 us both with and without the hold. A
+ref_n load of eight 0.3 um by 20 um PMOS in series with their gates on VSS,
+in place of xpr, gave 0.766 us. It was not kept, because xpr's gate on s8
+also helps the string follow VDD, and without it the falling delay on the
+2 V/us supply edge grew by 6 to 11 ns, the rising delay at slow_cold went
+from 326 ns to 360 ns and the VREF release rose by up to 11 mV (monitor,
+three corners, schematic, no mismatch). The whole-regulator testbenches
+rely on those delays.
 
 Testbench of the supply monitor
 -------------------------------
@@ -899,6 +961,15 @@ the first netlist the trips moved by less than 0.1 mV, the delays by at most
 4 ns and start_us by 3 ns, at half the CPU time. The whole testbench takes
 7.1 to 7.3 s of CPU at tt against 8.1 to 9.7 s before (ngspice alone, three
 runs each on a shared machine).
+
+In the reference part of the run, VREF falls to 0 V and EN is cycled, then
+VREF rises to 0.24 V and EN is cycled again (1 us low), and 1.5 us later VREF
+goes on to 0.6 V. ok_vref_enable_max_v is the highest VDD_OK from that second
+EN edge until VREF moves again, and the release is read from there on. The
+run is 3 us longer. One ngspice run of the testbench at tt took 6.6 to
+7.0 s of CPU (user and system, four runs) before the case and the hold were
+added and 6.7 to 6.9 s after (four runs, interleaved with the others on a
+shared machine).
 
 ioff_ua is not always a leakage figure alone. In some runs ngspice carries
 gmin (1e-12 S) into the transient at the bulk of every PSP device, about

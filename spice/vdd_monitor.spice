@@ -73,9 +73,15 @@ xqs ref_hyst ok_n ref_tail VDD sg13_hv_pmos w=1u l=0.4u ng=1 ; switch only
 xm1 e1 e1 VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ; mirror for the 0.2 ua tail, its offset counts as little as that of xq1
 xm2 e2 e1 VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ; same as xm1
 xnc2 e2 e2 VSS VSS sg13_hv_nmos w=0.3u l=7.5u ng=1 ; as xnc, keeps e2 below 1 v so a falling vref is seen within about 0.2 us
-xnr2 e2 en_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; holds e2 low while disabled
+xnr2 e2 ref_hold VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; holds e2 low while disabled and for a while after enable
 xn5 ref_n e2 VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 ; same as xn3, a stage of its own so that ref_n switches cleanly
 xpr ref_n s8 VDD VDD sg13_hv_pmos w=0.3u l=12u ng=1 ; same as xqt, pulls ref_n to vdd while disabled
+
+* hold of the reference check after enable
+* sref starts below a low vref while the string charges, and the check, left free, reads the reference as present for up to 0.9 us.
+* e2 is held low until sref is near its final value, so that the check starts from 'missing'.
+xrd en_n ref_hold VSS rhigh w=0.5u l=250u b=0 ; 0.68 mohm of rhigh, so that the hold follows the string over the corners
+xcd ref_hold VSS cap_cmim w=11u l=11u ; 0.18 pf, frees e2 0.28 us after enable at tt and 0.37 us at slow_cold
 
 * output, nor of n2, ref_n and en_n
 xpo1 nor_mid en_n VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 ; 10 ff of load in a few ns
@@ -104,5 +110,6 @@ xc11 ref_tail VSS cparasitic c=1f
 xc12 e1 VSS cparasitic c=1f
 xc13 e2 VSS cparasitic c=1f
 xc14 ref_n VSS cparasitic c=2f
+xc15 ref_hold VSS cparasitic c=2f
 
 .ends

@@ -22,7 +22,7 @@ arireg is a 1.20 V linear regulator for the switchable core domain of a low-powe
 
 ## Results
 
-The error amplifier (ota_p, both instances) and the reference (ptat_ref) are drawn, and every bench that uses them simulates their netlists extracted from the layout (devices and wiring capacitance, Magic). The other blocks are schematics (sg13g2 devices with junction areas, cparasitic wire loads and 5 fF on every node). The benches marked RTL sequencer run the sequencer's RTL in Icarus inside ngspice behind transistor-level kit buffers; top and off run its synthesised gates at transistor level. The figures below come from `signoff run signoff/arireg.toml` in a clean-clone run of `.ci/run`, with the core extracted in every row except the monitor rows, whose bench runs vdd_monitor alone as a schematic, and the logic rows, which run the RTL in Icarus and the routed sequencer in OpenSTA.
+The error amplifier (ota_p, both instances) and the reference (ptat_ref) are drawn, and every bench that uses them simulates their netlists extracted from the layout (devices and wiring capacitance, Magic). The other blocks are schematics (sg13g2 devices with junction areas, cparasitic wire loads and 5 fF on every node). The benches marked RTL sequencer run the sequencer's RTL in Icarus inside ngspice behind transistor-level kit buffers; top and off run its synthesised gates at transistor level. The figures below come from `signoff run signoff/arireg.toml` in a clean-clone run of `.ci/run`, with the core extracted in every row except the monitor rows, whose bench runs vdd_monitor alone as a schematic, and the logic rows, which run the RTL in Icarus and the routed sequencer in OpenSTA. The monitor rows were measured again after the reference check gained its hold at enable, with `signoff sim` at the three corners and 30 mismatch samples, and CI has not run them since.
 
 Each figure is the worst over the three corners of the specification (tt: 3.3 V, 27 C, VDDL 1.20 V; slow_cold: ss, 3.0 V, -20 C, 1.08 V, wcs passives; fast_hot: ff, 3.6 V, 105 C, 1.32 V, bcs passives), with the corner that gave it. Rows marked own are the project's own.
 
@@ -57,14 +57,15 @@ Each figure is the worst over the three corners of the specification (tt: 3.3 V,
 | range_low and range_high (own): VDD 3.6 to 3.0 to 3.6 V at 0.05 V/us, 0 and 5 mA | 1.164 to 1.236 V | 1.179 to 1.220 V (slow_cold) | supplyslew, extracted core |
 | load_ramp_low and load_ramp_high (own): 0 to 5 mA and back at 0.05 mA/us | 1.164 to 1.236 V | 1.180 to 1.224 V (slow_cold) | loadslew, extracted core |
 | pg_drop (own): PG high with VOUT below 1.14 V, 100 ns load step and release | at most 1.0 us | 0.74 us (slow_cold) | loadstep, RTL sequencer, extracted core |
-| monitor_fall (own): VDD_OK falling trip, 30 samples, 3 sigma | 2.65 to 2.85 V | 2.691 to 2.831 V (fast_hot) | monitor, schematic |
-| monitor_rise (own): VDD_OK rising trip, 30 samples, 3 sigma | 2.75 to 2.95 V | 2.761 to 2.908 V (slow_cold) | monitor, schematic |
-| monitor_safe (own): VDD_OK while disabled or below 2.5 V | at most 0.3 V | 0.014 V (fast_hot) | monitor, schematic |
-| monitor_start (own): enable to VDD_OK | at most 1 us | 0.82 us (slow_cold) | monitor, schematic |
-| monitor_ramp (own): VDD_OK below 2.5 V on a 3 us ramp from 0 V, EN following VDD, 30 samples | at most 0.3 V | 0.079 V (slow_cold) | monitor, schematic |
-| monitor_vref (own): VREF at which VDD_OK is released, 30 samples | 0.25 to 0.50 V | 0.347 to 0.450 V (fast_hot highest) | monitor, schematic |
-| monitor_vref_low (own): VDD_OK while VREF is below 0.25 V, 30 samples | at most 0.3 V | 0.006 V (fast_hot) | monitor, schematic |
-| monitor_edges (own): VDD_OK edges through the monitor bench, 30 samples | 8 | 8 in every run | monitor, schematic |
+| monitor_fall (own): VDD_OK falling trip, 30 samples, 3 sigma | 2.65 to 2.85 V | 2.690 to 2.831 V (fast_hot) | monitor, schematic, signoff sim |
+| monitor_rise (own): VDD_OK rising trip, 30 samples, 3 sigma | 2.75 to 2.95 V | 2.761 to 2.908 V (slow_cold) | monitor, schematic, signoff sim |
+| monitor_safe (own): VDD_OK while disabled or below 2.5 V | at most 0.3 V | 0.014 V (fast_hot) | monitor, schematic, signoff sim |
+| monitor_start (own): enable to VDD_OK | at most 1 us | 0.84 us (slow_cold) | monitor, schematic, signoff sim |
+| monitor_ramp (own): VDD_OK below 2.5 V on a 3 us ramp from 0 V, EN following VDD, 30 samples | at most 0.3 V | 0.078 V (slow_cold) | monitor, schematic, signoff sim |
+| monitor_vref (own): VREF at which VDD_OK is released, 30 samples | 0.25 to 0.50 V | 0.347 to 0.450 V (fast_hot highest) | monitor, schematic, signoff sim |
+| monitor_vref_low (own): VDD_OK while VREF is below 0.25 V, 30 samples | at most 0.3 V | 0.005 V (fast_hot) | monitor, schematic, signoff sim |
+| monitor_vref_enable (own): VDD_OK after EN rises with VREF held at 0.24 V, 30 samples | at most 0.3 V | 0.003 V (fast_hot) | monitor, schematic, signoff sim |
+| monitor_edges (own): VDD_OK edges through the monitor bench, 30 samples | 8 | 8 in every run | monitor, schematic, signoff sim |
 | model_agreement: wake-up of the real-number model against the transistors, 5 mA | at most 15 % | 2.88 % (fast_hot) | model, model and RTL sequencer with extracted core |
 | model_unity_gain (own): loop unity-gain frequency at 5 mA that the model takes, slow_cold | at most 0.45 MHz | 0.420 MHz | modelfit, extracted core |
 | logic_bench and logic_reset: failures and unknown outputs of the sequencer's bench | 0 | 0 and 0 | seqbench, RTL and model in Icarus |
@@ -100,7 +101,7 @@ Each block's shortest bench was also run once at the crossings of the ranges (ss
 
 The sequencer leaves every block off while EN is low, and its clock passes through the kit's clock-gate cell with EN as the gate, so no flip-flop toggles in deep sleep whether or not CLK runs. When EN rises it asserts en_bias and waits until BIAS_OK from the reference and VDD_OK from the supply monitor, each synchronised by two flip-flops, have held for 12 clocks. It then asserts en_amp, waits 5 clocks (0.5 us) and asserts en_pass. The error amplifier pulls the pass gate down from VDD and the loop takes VOUT to 2 x VREF. Power-good is asserted once the comparator has reported VOUT above 95 % of 1.20 V on 4 consecutive synchronised clocks while en_pass is asserted, and cleared after it reports VOUT low on 2 consecutive clocks.
 
-The comparator's inputs are VREF on INP and vpg on INN, so its output (VOUT_LOW) is high while VOUT is below 1.14 V. A disabled ota_p drives its output to VDD, so the comparator reads as "VOUT low" until it is enabled and has settled. Its threshold is a tap of VOUT against VREF, so power-good, like VOUT, follows VREF: with VREF at 0.5 V the output settles at 1.00 V and PG rises near 0.95 V (seqbench, real-number model: VOUT 1.002 V when PG rose). The supply monitor holds VDD_OK low while VREF is missing (below about 0.11 x VDD), so a late reference delays the wake-up instead.
+The comparator's inputs are VREF on INP and vpg on INN, so its output (VOUT_LOW) is high while VOUT is below 1.14 V. A disabled ota_p drives its output to VDD, so the comparator reads as "VOUT low" until it is enabled and has settled. Its threshold is a tap of VOUT against VREF, so power-good, like VOUT, follows VREF: with VREF at 0.5 V the output settles at 1.00 V and PG rises near 0.95 V (seqbench, real-number model: VOUT 1.002 V when PG rose). The supply monitor holds VDD_OK low while VREF is missing (below about 0.11 x VDD), also when EN rises while VREF already sits at a low level, so a late reference delays the wake-up instead.
 
 EN low (or RST_N low) clears every enable, PG and FAULT at once, without a clock. BIAS_OK and VDD_OK clear their synchronisers as they fall, so PG drops at once and the sequencer returns to its bias step on the next clock, however short the fall. FAULT is raised if BIAS_OK has not come within 40 clocks while VDD_OK is high, or power-good within 100 clocks of en_pass or of its loss. FAULT stays high until EN falls, also when power-good returns, and the sequencer keeps trying.
 
@@ -114,7 +115,7 @@ Conditions of use beyond the specification's rows:
 |---|---|---|
 | VDD slew above the monitor's trip, for VOUT within 3 % and a truthful PG, 0 mA | at most 0.05 V/us | supplyslew and dip, every corner, extracted core |
 | load slew, 0 to 5 mA and back, for VOUT within 3 % | at most 0.05 mA/us (5 mA in 100 us) | loadslew, every corner, extracted core |
-| VREF | VOUT, PG and the supply trip follow VREF; the monitor holds VDD_OK low while VREF is below about 0.1 x VDD and releases it at 0.35 to 0.45 V (VREF rising at 0.1 V/us) | monitor, every corner, 30 mismatch samples, schematic |
+| VREF | VOUT, PG and the supply trip follow VREF; the monitor holds VDD_OK low while VREF is below about 0.1 x VDD, also through an enable with VREF at 0.24 V, and releases it at 0.35 to 0.45 V (VREF rising at 0.1 V/us) | monitor, every corner, 30 mismatch samples, schematic |
 | power-good response to a 100 ns load step | PG falls within 1 us of VOUT leaving 1.14 V (0.74 us worst) | loadstep, slow_cold, extracted core |
 
 | Port | Domain | Direction | Function |
