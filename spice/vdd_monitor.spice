@@ -80,7 +80,7 @@ xpr ref_n s8 VDD VDD sg13_hv_pmos w=0.3u l=12u ng=1 ; same as xqt, pulls ref_n t
 * hold of the reference check after enable
 * sref starts below a low vref while the string charges, and the check, left free, reads the reference as present for up to 0.9 us.
 * e2 is held low until sref is near its final value, so that the check starts from 'missing'.
-xrd en_n ref_hold VSS rhigh w=0.5u l=250u b=0 ; 0.68 mohm of rhigh, so that the hold follows the string over the corners
+xrd en_n ref_hold VSS rhigh w=0.5u l=250u b=0 ; 680 kohm of rhigh, so that the hold follows the string over the corners
 xcd ref_hold VSS cap_cmim w=11u l=11u ; 0.18 pf, frees e2 0.28 us after enable at tt and 0.37 us at slow_cold
 
 * output, nor of n2, ref_n and en_n
