@@ -419,8 +419,10 @@ built yet.
        30 samples at every corner (rows monitor_vref, monitor_vref_low);
        absent: VREF rising 10 us after EN with the whole regulator (rows
        vref_late_off, vref_late_peak, no FAULT); seqbench: VREF late and
-       VREF at 0.5 V. EN rising while VREF is already at 0.1 to 0.3 V gives
-       a short VDD_OK pulse and is on the pending list.
+       VREF at 0.5 V; monitor: EN rising while VREF is held at 0.24 V,
+       30 samples at every corner (row monitor_vref_enable). The reference
+       check is held at 'missing' for 0.28 to 0.37 us after enable, while
+       the string settles.
    * - R24
      - medium
      - PG and FAULT move only with clock edges, so with CLK stopped and EN
