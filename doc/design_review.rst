@@ -421,7 +421,8 @@ built yet.
        vref_late_off, vref_late_peak, no FAULT); seqbench: VREF late and
        VREF at 0.5 V; monitor: EN rising while VREF is held at 0.24 V,
        30 samples at every corner (row monitor_vref_enable). The reference
-       check is held at 'missing' for 0.28 to 0.37 us after enable, while
+       check is held at 'missing' for 0.28 us (tt) to 0.37 us (slow_cold)
+       after enable (vdd_monitor alone, schematic), while
        the string settles.
    * - R24
      - medium
