@@ -8,7 +8,7 @@ all: typical
 
 include mk/sequencer.mk
 
-build: build/sequencer/sequencer.spice build/sequencer/sequencer_rtl.spice divider-check layout
+build: build/sequencer/sequencer.spice build/sequencer/sequencer_rtl.spice build/sequencer/sequencer_clock.spice divider-check layout
 
 # the committed divider netlist must be the one its script types out
 divider-check: scripts/divider.tcl spice/divider.spice

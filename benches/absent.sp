@@ -1,5 +1,6 @@
 absent: logic supply absent while the analog supply ramps to 3.6 V, then the logic supply, enable, and the reference 10 us after enable
 .include ../spice/arireg.spice
+.include ../build/sequencer/sequencer_clock.spice
 .param t_ramp=3u t_logic=8u t_enable={t_logic + 1.5u} t_vref={t_enable + 10u} t_stop={t_vref + 8.5u}
 .csparam t_logic={t_logic} t_enable={t_enable} t_vref={t_vref} t_stop={t_stop} logic_high={vddl}
 
@@ -9,8 +10,9 @@ Vdd vdd 0 pwl(0 0 {t_ramp} 3.6)
 Vddl vddl 0 pwl(0 0 {t_logic} 0 {t_logic + 0.5u} {vddl})
 Vref vref_source 0 pwl(0 0 {t_vref} 0 {t_vref + 1u} 0.6)
 Rref vref_source vref 1k
-Vclk clk_source 0 pulse(0 {vddl} {t_logic + 0.55u} 1n 1n 49n 100n)
-Rclk clk_source clk 100
+* The RTL's clock runs from the start. While VDDL is absent the sequencer
+* reads EN and RST_N low, which hold it in reset.
+Aclk [clk] sequencer_clock
 Vrst rst_source 0 pwl(0 0 {t_logic + 0.7u} 0 {t_logic + 0.701u} {vddl})
 Rrst rst_source rst_n 100
 Ven en_source 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vddl})

@@ -1,5 +1,6 @@
 dip: analog supply ramped from 0 V in 3 us with enable high, then a fall below the monitor's trip and on to 1.0 V, and a return in 1 us
 .include ../spice/arireg.spice
+.include ../build/sequencer/sequencer_clock.spice
 .param iload=0
 .param t_ramp=3u t_dip=11.5u slew=0.05e6 v_trip=2.64 t_hold=2u t_edge=1u t_low=2u v_floor=1.0
 .param t_fall={(vdd - v_trip) / slew}
@@ -18,8 +19,7 @@ Vddl vddl 0 {vddl}
 * system inputs, enable high from 0.3 us
 Vref vref_source 0 0.6
 Rref vref_source vref 1k
-Vclk clk_source 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
-Rclk clk_source clk 100
+Aclk [clk] sequencer_clock
 Vrst rst_source 0 pwl(0 0 200n 0 201n {vddl})
 Rrst rst_source rst_n 100
 Ven en_source 0 pwl(0 0 300n 0 301n {vddl})

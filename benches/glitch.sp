@@ -1,5 +1,6 @@
 glitch: whole regulator with its sequencer at 5 mA, two VDD glitches of 30 ns with 10 ns edges after power-good
 .include ../spice/arireg.spice
+.include ../build/sequencer/sequencer_clock.spice
 .param iload=0.005
 .param t_enable=1u t_first=10u t_second=19u t_stop=25u
 .param t_edge=10n t_low=30n v_below=2.4 v_inside=3.0
@@ -19,8 +20,7 @@ Vddl vddl 0 {vddl}
 * system inputs
 Vref vref_source 0 0.6
 Rref vref_source vref 1k
-Vclk clk_source 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
-Rclk clk_source clk 100
+Aclk [clk] sequencer_clock
 Vrst rst_source 0 pwl(0 0 200n 0 201n {vddl})
 Rrst rst_source rst_n 100
 Ven en_source 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vddl})

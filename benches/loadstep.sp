@@ -1,5 +1,6 @@
 loadstep: 0 to 5 mA load step and release in 100 ns after power-good
 .include ../spice/arireg.spice
+.include ../build/sequencer/sequencer_clock.spice
 .param t_enable=1u t_edge=100n t_up=10u t_down={t_up + 4u} t_stop={t_down + 6u}
 .csparam t_up={t_up} t_down={t_down} t_stop={t_stop} logic_high={vddl}
 
@@ -10,8 +11,7 @@ Vddl vddl 0 {vddl}
 * system inputs
 Vref vref_source 0 0.6
 Rref vref_source vref 1k
-Vclk clk_source 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
-Rclk clk_source clk 100
+Aclk [clk] sequencer_clock
 Vrst rst_source 0 pwl(0 0 200n 0 201n {vddl})
 Rrst rst_source rst_n 100
 Ven en_source 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vddl})

@@ -3,6 +3,8 @@ namespace eval model_bench {
     variable top_steps {10n 7n 5n 3n 2n}
     variable top_options {gmin=1e-10 rshunt=1e12}
     variable top_swap arireg=arireg_rtl
+    variable top_replace {{Vclk=Aclk [clk] sequencer_clock} Rclk=}
+    variable clock_model [file join $root build sequencer sequencer_clock.spice]
     variable load 0.005
 }
 
@@ -295,21 +297,37 @@ proc model_bench::model_wake {dir parameters vdd vddl} {
 # the whole regulator's wake-up at 5 mA, benches/top.sp with the sequencer's
 # RTL through scripts/tran_bench.tcl in a folder of its own, with the load
 # set after the run's header
-# It starts before the block simulations and runs beside them, so the bench
-# takes two cores for its first minute.
-proc model_bench::start_transistors {dir} {
+# top keeps its analog clock for the gates. Here the RTL's digital clock
+# takes the place of that source and its resistor.
+proc model_bench::top_run {top_dir header} {
     variable root
     variable load
     variable top_steps
     variable top_options
     variable top_swap
+    variable top_replace
+    variable clock_model
+    if {![file exists $clock_model]} {
+        error "missing $clock_model, the RTL's clock; run make build"
+    }
+    set command [list env SIGNOFF_DIR=$top_dir SIGNOFF_HEADER=$header \
+        tclsh [file join $root scripts tran_bench.tcl] --options $top_options --swap $top_swap]
+    foreach replacement $top_replace {
+        lappend command --replace $replacement
+    }
+    lappend command [file join $root benches top.sp] {*}$top_steps
+    set header_text ".include [env SIGNOFF_HEADER]\n.include $clock_model\n.param iload=$load\n"
+    list $command $header_text
+}
+
+# the transistor wake-up starts before the block simulations and runs beside
+# them, so the bench takes two cores for its first minute
+proc model_bench::start_transistors {dir} {
     set top_dir [file join $dir top]
     file mkdir $top_dir
     set header [file join $top_dir header.spice]
-    write_file $header ".include [env SIGNOFF_HEADER]\n.param iload=$load\n"
-    set command [list env SIGNOFF_DIR=$top_dir SIGNOFF_HEADER=$header \
-        tclsh [file join $root scripts tran_bench.tcl] --options $top_options --swap $top_swap \
-        [file join $root benches top.sp] {*}$top_steps]
+    lassign [top_run $top_dir $header] command header_text
+    write_file $header $header_text
     open "|$command 2>@1" r
 }
 

@@ -1,9 +1,10 @@
 slowramp: analog supply ramped from 0 V to 3.0 V in t_ramp (1 ms unless set) with enable high
 .include ../spice/arireg.spice
+.include ../build/sequencer/sequencer_clock.spice
 .param t_ramp=1m t_settle=15u
 .param t_top={t_ramp} t_end={t_top + max(vdd - 3.0, 0.001) * t_ramp / 3.0}
 .param t_stop={t_end + t_settle}
-.csparam t_top={t_top} t_stop={t_stop} logic_high={vddl}
+.csparam t_top={t_top} t_stop={t_stop} logic_high={vddl} clock_end={sequencer_clock_end}
 
 * supply at 3 V/ms to 3.0 V, then on to the corner's VDD at the same slope
 Vdd vdd 0 pwl(0 0 {t_top} 3.0 {t_end} {vdd})
@@ -12,8 +13,7 @@ Vddl vddl 0 {vddl}
 * system inputs, enable high from the start
 Vref vref_source 0 0.6
 Rref vref_source vref 1k
-Vclk clk_source 0 pulse(0 {vddl} 50n 1n 1n 49n 100n)
-Rclk clk_source clk 100
+Aclk [clk] sequencer_clock
 Vrst rst_source 0 pwl(0 0 200n 0 201n {vddl})
 Rrst rst_source rst_n 100
 Ven en_source 0 pwl(0 0 300n 0 301n {vddl})
@@ -24,6 +24,10 @@ Xdut vdd vddl 0 vref en clk rst_n vout pg fault arireg_rtl
 .control
 set num_threads=1
 save v(vout) v(pg) v(fault) v(vdd)
+if t_stop gt clock_end
+  echo "error: the run is longer than the sequencer's clock"
+  quit 1
+end
 set tran_max = 20n
 tran 2n $&t_stop 0 $tran_max
 

@@ -967,3 +967,58 @@ monitor's slow ramps gave the same trips within 0.1 mV at the three corners
 without mismatch, but in the clean-clone run 6 of its 90 mismatch runs
 stopped with "timestep too small" at the supply node, so the monitor keeps
 10 ns.
+
+The clock of the RTL benches was still an analog pulse with 1 ns edges
+through 100 Ohm, a kit buffer and an adc_bridge, although only the RTL sees
+it, and its edges set ngspice's time step. The clock now reaches the
+d_cosim instance as a digital signal from an XSPICE d_source
+(sequencer_clock), which every RTL bench instantiates, with the old pulse's
+edges at VDDL / 2 (rising at 50.5 ns and every 100 ns after, falling 50 ns
+later) for 2 ms. The figures stayed within 1 mV and one maximum step, the
+same rows were met, and the processor time at tt
+fell as follows (user and system time of ``signoff sim``, one core, schematic
+with the extracted core, on a machine shared with other runs):
+
+==========================  ===============================  ===============================
+Bench at tt                 Analog clock                     Digital clock
+==========================  ===============================  ===============================
+absent                      128 s, 12815 time points         15 s, 1909
+dip, 0 and 5 mA             486 s, 27056 and 27053           84 s, 8667 and 8685
+glitch                      158 s, 17315                     49 s, 4371 in the second attempt
+loadstep                    137 s, 14329                     27 s, 3498
+model, wake-up at 5 mA      103 s, 7627 in the wake-up       41 s, 1542
+==========================  ===============================  ===============================
+
+Two failures were met on the way.
+
+The first runs after the change read the same figures in nearly as many
+time points (loadstep at tt, 13256). make had not rewritten
+build/sequencer/sequencer_rtl.spice, so the old netlist with the kit buffer
+on the clock was simulated, and ngspice connected the digital clock node to
+the buffer's gate without an error. The figures above come from runs after
+``make build``.
+
+With the longer steps, the shim between d_cosim and Icarus printed "time
+reversal in Icarus Shim VPI" in several runs: glitch at tt with 10 ns (at the
+clock edge of 10.05 us, where EN_PASS falls after the first glitch), dip at
+every corner with 10 ns and at fast_hot with 5, 7, 10 and 14 ns (the edge of
+28.35 us, just after VDD_OK falls), and absent at fast_hot with 10 and
+20 ns. Each reversal was at a clock edge where an RTL output changed.
+Icarus had already run to the edge, and ngspice then took its next time
+point up to 8 ns before it, so the run went on with the RTL ahead of the
+analog side. Three cures were tried on copies of the failing decks at tt. A
+d_cosim output delay of 2 ns instead of 1 ps left the dip reversal at 10 ns.
+A pulse source on a spare node with a breakpoint at, 1 ps after or 0.5 ps
+before every clock edge did not stop them. The breakpoint before the edge,
+and a delay of 10 ps with the breakpoint after it, made them appear at nearly
+every output change.
+
+Fix: scripts/tran_bench.tcl treats the message like the "timestep too
+small" stops and runs the deck again with the next maximum step. dip starts
+at 5 ns and then tries 3 ns, which ran clean at fast_hot, and the ladders of
+dip, glitch, loadstep and absent go on to 4, 3 or 2 ns. At slow_cold and
+fast_hot every row held. The attempts that ended clean were 20 ns
+(slow_cold) and 7 ns (fast_hot) for absent, 5 ns (slow_cold) and 3 ns
+(fast_hot) for dip at both loads, 10 ns for glitch, 7 ns for loadstep and
+10 ns for the model's wake-up. Those benches took 65 s, 306 s, 48 s, 46 s
+and 102 s of processor time for the two corners together.

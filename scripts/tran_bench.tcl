@@ -1,16 +1,20 @@
 # ngspice can stop at a clock edge of the sequencer when the PDK's PSP model
-# returns NaN within a Newton step (see the design notes). The deck is then
-# run again from the start with the next maximum step, and with gear
-# integration where an attempt is written as 5n:gear. Only a run that ends
+# returns NaN within a Newton step, and the RTL sequencer in Icarus can run
+# ahead of a step that ngspice then backs out of (see the design notes). The
+# deck is then run again from the start with the next maximum step, and with
+# gear integration where an attempt is written as 5n:gear. Only a run that ends
 # without an error is reported, with the number of attempts. Any other error
 # ends the bench at once.
 #
-# usage: tclsh scripts/tran_bench.tcl ?--options OPTIONS? ?--swap FROM=TO? DECK ?MAXSTEP[:METHOD] ...?
+# usage: tclsh scripts/tran_bench.tcl ?--options OPTIONS? ?--swap FROM=TO? ?--replace NAME=LINE? DECK ?MAXSTEP[:METHOD] ...?
 #
 # --options adds one .option line to every attempt, for example the looser
 # tolerances under which the sequencer's clock edges run twice as fast.
 # --swap instantiates subcircuit TO wherever the deck instantiates FROM, so
 # that one deck runs with either sequencer (arireg=arireg_rtl).
+# --replace puts LINE in place of the deck's element NAME, or drops the
+# element where LINE is empty, for example the analog clock that the RTL
+# sequencer cannot take. Both can be given more than once.
 
 source [file join [file dirname [file normalize [info script]]] files.tcl]
 
@@ -22,7 +26,7 @@ namespace eval tran_bench {
 # the deck with absolute include paths and its maximum step set; the cells
 # come first and the run's header last, so that its parameters win over the
 # deck's defaults as they do for a plain deck
-proc tran_bench::compose {deck_text deck_dir header netlist max_step {method {}} {options {}} {swaps {}}} {
+proc tran_bench::compose {deck_text deck_dir header netlist max_step {method {}} {options {}} {swaps {}} {replacements {}}} {
     set lines [split [string trimright $deck_text] \n]
     set title [lindex $lines 0]
     if {[string trim $title] eq "" || [string index [string trim $title] 0] eq "."} {
@@ -41,7 +45,31 @@ proc tran_bench::compose {deck_text deck_dir header netlist max_step {method {}}
     }
     set step_lines 0
     set swapped [dict create]
+    set replaced [dict create]
+
+    # a replaced element's continuation lines go with it
+    set dropping 0
+    set control 0
     foreach line [lrange $lines 1 end-1] {
+        if {$dropping && [regexp {^\s*\+} $line]} {
+            continue
+        }
+        set dropping 0
+        if {[regexp -nocase {^\s*\.(control|endc)\M} $line -> card]} {
+            set control [expr {[string tolower $card] eq "control"}]
+        }
+        set name [string tolower [lindex [regexp -inline {^\s*([^\s*.+]\S*)} $line] 1]]
+        if {!$control && $name ne "" && [dict exists $replacements $name]} {
+            if {[dict exists $replaced $name]} {
+                error "deck has two elements named $name"
+            }
+            dict set replaced $name 1
+            set dropping 1
+            if {[dict get $replacements $name] ne ""} {
+                lappend out [dict get $replacements $name]
+            }
+            continue
+        }
         if {[regexp -nocase {^\s*x} $line] && [dict size $swaps] > 0} {
             set line [swap_instance $line $swaps swapped]
         }
@@ -70,6 +98,11 @@ proc tran_bench::compose {deck_text deck_dir header netlist max_step {method {}}
             error "deck has no instance of $from to swap"
         }
     }
+    dict for {name line} $replacements {
+        if {![dict exists $replaced $name]} {
+            error "deck has no element $name to replace"
+        }
+    }
     lappend out ".include $header" .end
     return "[join $out \n]\n"
 }
@@ -94,10 +127,17 @@ proc tran_bench::swap_instance {line swaps swapped_name} {
     return $line
 }
 
-# ok, stopped (timestep too small, worth another attempt) or failed; every
-# error after a stop follows from the missing data, so the stop decides
+# ok, stopped (worth another attempt) or failed; every error after a stop
+# follows from the missing data, so the stop decides
+# Icarus cannot go back in time. When ngspice backs out of a step that d_cosim
+# has already run, the shim prints a time reversal and the run goes on with
+# the RTL ahead of the analog side. Another maximum step moves the steps, as
+# it does for the PSP stops.
 proc tran_bench::classify {status log} {
     if {[regexp -nocase {timestep too small} $log]} {
+        return stopped
+    }
+    if {[regexp {time reversal \([^)]*\) in Icarus Shim VPI} $log]} {
         return stopped
     }
     foreach line [split $log \n] {
@@ -107,6 +147,11 @@ proc tran_bench::classify {status log} {
         # vvp's only word when d_cosim finds no image; ngspice then runs on
         # with the outputs at their start values and exits 0
         if {[regexp {Unable to open input file} $line]} {
+            return failed
+        }
+        # d_source's word for a clock file it cannot read; its output then
+        # stays low and the run goes on
+        if {[regexp {D_SOURCE: .* not read successfully} $line]} {
             return failed
         }
     }
@@ -145,7 +190,8 @@ proc tran_bench::main {argv {out stdout}} {
     variable default_steps
     set options {}
     set swaps [dict create]
-    while {[lindex $argv 0] in {--options --swap}} {
+    set replacements [dict create]
+    while {[lindex $argv 0] in {--options --swap --replace}} {
         set flag [lindex $argv 0]
         if {[llength $argv] < 2} {
             error "$flag needs a value"
@@ -154,6 +200,11 @@ proc tran_bench::main {argv {out stdout}} {
         set argv [lrange $argv 2 end]
         if {$flag eq "--options"} {
             set options $value
+        } elseif {$flag eq "--replace"} {
+            if {![regexp {^(\w+)=(.*)$} $value -> name line] || [string first \n $line] >= 0} {
+                error "--replace takes NAME=LINE, an element name and one line: $value"
+            }
+            dict set replacements [string tolower $name] [string trim $line]
         } elseif {[regexp {^(\w+)=(\w+)$} $value -> from to]} {
             dict set swaps $from $to
         } else {
@@ -161,7 +212,7 @@ proc tran_bench::main {argv {out stdout}} {
         }
     }
     if {[llength $argv] < 1} {
-        error "usage: tran_bench.tcl ?--options OPTIONS? ?--swap FROM=TO? DECK ?MAXSTEP\[:METHOD\] ...?"
+        error "usage: tran_bench.tcl ?--options OPTIONS? ?--swap FROM=TO? ?--replace NAME=LINE? DECK ?MAXSTEP\[:METHOD\] ...?"
     }
     set deck_path [file normalize [lindex $argv 0]]
     set steps [lrange $argv 1 end]
@@ -184,7 +235,7 @@ proc tran_bench::main {argv {out stdout}} {
         }
         set run [file join $::env(SIGNOFF_DIR) attempt$attempt]
         write_file $run.sp [compose $deck_text [file dirname $deck_path] \
-            $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $max_step $method $options $swaps]
+            $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $max_step $method $options $swaps $replacements]
         set begun [clock milliseconds]
         lassign [simulate $run.sp $run.log] status log
         set seconds [expr {([clock milliseconds] - $begun) / 1000}]

@@ -27,7 +27,8 @@ Xanalog VDD VSS VREF en_bias en_amp en_pass VOUT vfb vfb bias_ok vdd_ok vout_low
 .ends
 
 * the same regulator with the sequencer's RTL in Icarus behind kit buffers,
-* for the clocked benches that do not measure the gates themselves
+* for the clocked benches that do not measure the gates themselves. Its CLK
+* is a digital node, driven by the benches' sequencer_clock source.
 .subckt arireg_rtl VDD VDDL VSS VREF EN CLK RST_N VOUT PG FAULT
 Xseq VDDL VSS EN CLK RST_N bias_ok_l vdd_ok_l vout_low_l en_bias_l en_amp_l en_pass_l PG FAULT sequencer_rtl
 Xshift VDD VDDL VSS en_bias_l en_amp_l en_pass_l en_bias en_amp en_pass bias_ok vdd_ok vout_low bias_ok_l vdd_ok_l vout_low_l arireg_shifters

@@ -364,6 +364,42 @@ test transistor-truncated {a value cut short fails} -body {
     model_bench::finish_transistors [transistor_run "wake_us = 7.4e"]
 } -returnCodes error -result {unparsed line from the transistor wake-up: wake_us = 7.4e}
 
+test top-run {the wake-up runs top with the RTL and its digital clock} -setup {
+    save_env
+    set ::env(SIGNOFF_HEADER) /run/header.spice
+} -body {
+    lassign [model_bench::top_run /run/top /run/top/header.spice] command header
+    set at [lsearch -exact $command --swap]
+    list [lrange $command $at end-6] [split [string trimright $header] \n]
+} -cleanup {
+    restore_env
+} -result [list {--swap arireg=arireg_rtl --replace {Vclk=Aclk [clk] sequencer_clock} --replace Rclk=} \
+    [list {.include /run/header.spice} ".include [file join $root build sequencer sequencer_clock.spice]" {.param iload=0.005}]]
+
+test top-run-deck {top.sp takes the swap and the clock, and nothing else of it changes} -setup {
+    source [file join $root scripts tran_bench.tcl]
+} -body {
+    set replacements {}
+    foreach replacement $model_bench::top_replace {
+        regexp {^(\w+)=(.*)$} $replacement -> name line
+        lappend replacements [string tolower $name] $line
+    }
+    lassign [split $model_bench::top_swap =] from to
+    set deck [model_bench::read_file [file join $root benches top.sp]]
+    set lines [split [tran_bench::compose $deck [file join $root benches] h n 10n {} {} [list $from $to] $replacements] \n]
+    set plain [split [tran_bench::compose $deck [file join $root benches] h n 10n] \n]
+    list [lsearch -all -inline -regexp $lines {(?i)clk}] [expr {[llength $plain] - [llength $lines]}]
+} -result {{{Aclk [clk] sequencer_clock} {Xdut vdd vddl 0 vref en clk rst_n vout pg fault arireg_rtl}} 1}
+
+test top-run-no-clock {a build without the RTL's clock fails} -setup {
+    set saved $model_bench::clock_model
+    set model_bench::clock_model /run/none/sequencer_clock.spice
+} -body {
+    model_bench::top_run /run/top /run/top/header.spice
+} -cleanup {
+    set model_bench::clock_model $saved
+} -returnCodes error -result {missing /run/none/sequencer_clock.spice, the RTL's clock; run make build}
+
 # model testbench and cells
 
 test testbench-text {parameters, supplies, load and wave file go into the testbench} -body {

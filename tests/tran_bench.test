@@ -120,6 +120,43 @@ test main-swap-garbled {a swap that is not FROM=TO is refused} -body {
     list $code $result
 } -result {1 {--swap takes FROM=TO, two subcircuit names: arireg}}
 
+test compose-replace {an element takes the given line, another is dropped with its continuation} -body {
+    set text [string map {{R1 in out 1k} "Vclk clk_source 0 pulse(0 1.2 50n\n+ 1n 1n 49n 100n)\nRclk clk_source clk 100\nR1 in out 1k"} [deck]]
+    set lines [split [tran_bench::compose $text $cases h n 5n {} {} {} {vclk {Aclk [clk] sequencer_clock} rclk {}}] \n]
+    list [lsearch -all -inline -regexp $lines {^(A|V|R|\+)}] [lsearch -all -inline -glob $lines *clk_source*]
+} -result {{{V1 in 0 pwl(0 0 1u 0 1.001u 1)} {Aclk [clk] sequencer_clock} {R1 in out 1k}} {}}
+
+test compose-replace-missing {a replacement that matches no element is refused} -body {
+    tran_bench::compose [deck] $cases h n 5n {} {} {} {vclk {Aclk [clk] sequencer_clock}}
+} -returnCodes error -result {deck has no element vclk to replace}
+
+test compose-replace-twice {a name that two elements carry is refused} -body {
+    set text [string map {{R1 in out 1k} "R1 in out 1k\nr1 out 0 1k"} [deck]]
+    tran_bench::compose $text $cases h n 5n {} {} {} {r1 {}}
+} -returnCodes error -result {deck has two elements named r1}
+
+test compose-replace-control {a control line is no element} -body {
+    tran_bench::compose [deck] $cases h n 5n {} {} {} {tran {}}
+} -returnCodes error -result {deck has no element tran to replace}
+
+test main-replace {the replacement reaches every attempt} -body {
+    lassign [run_main_with {--replace {R1=R1 in out 2k}} 10n 4n] code text
+    set first [tran_bench::read_file [file join $::last_run attempt1.sp]]
+    set second [tran_bench::read_file [file join $::last_run attempt2.sp]]
+    list $code [regexp -line {^R1 in out 2k$} $first] [regexp -line {^R1 in out 2k$} $second] \
+        [regexp -line {^R1 in out 1k$} $second]
+} -result {0 1 1 0}
+
+test main-replace-garbled {a replacement without a name is refused} -body {
+    set code [catch {tran_bench::main {--replace {=Aclk [clk] clock} deck.sp}} result]
+    list $code $result
+} -result {1 {--replace takes NAME=LINE, an element name and one line: =Aclk [clk] clock}}
+
+test main-replace-missing {--replace without a value is refused} -body {
+    set code [catch {tran_bench::main {--replace}} result]
+    list $code $result
+} -result {1 {--replace needs a value}}
+
 test main-options {every attempt carries the options} -body {
     lassign [run_main_with {--options vntol=5e-5} 10n 4n] code text
     set first [tran_bench::read_file [file join $::last_run attempt1.sp]]
@@ -149,12 +186,20 @@ test classify-stopped {timestep too small, even with the errors that follow it} 
     tran_bench::classify 1 "doAnalyses: TRAN:  Timestep too small; time = 1e-6\nerror: the wave never reaches its level\n"
 } -result stopped
 
+test classify-reversal {Icarus running ahead of ngspice is worth another attempt} -body {
+    tran_bench::classify 0 "Error: time reversal (1.0050499e-05->1.005037684e-05) in Icarus Shim VPI!\nvout = 1.2\n"
+} -result stopped
+
 test classify-error {an error line fails the run} -body {
     tran_bench::classify 0 "Error: unknown subckt\n"
 } -result failed
 
 test classify-no-image {a missing Icarus image fails the run that ngspice ends normally} -body {
     tran_bench::classify 0 "/work/build/seq.vvp: Unable to open input file.\nvout = 1.2\n"
+} -result failed
+
+test classify-no-clock {a clock file that d_source cannot read fails the run} -body {
+    tran_bench::classify 0 "\n***ERROR***\nD_SOURCE: source.in file was not read successfully. \nvout = 1.2\n"
 } -result failed
 
 test classify-status {a non-zero exit without a message fails the run} -body {
