@@ -539,6 +539,15 @@ design with the fail-safe monitor (extracted core, sequencer RTL) PG came at
 VDD 2.984 to 3.000 V, FAULT stayed below 1e-5 of VDDL and VOUT peaked at
 1.209 V (fast_hot) to 1.216 V (slow_cold).
 
+With the digital clock of the RTL benches (see CI time) the 1 ms ramp runs
+to its end. Started with ``signoff sim`` on the slow-ramp configuration
+(schematic with the extracted core), it took 215 s of processor time at tt,
+about 200 s at slow_cold and 700 s at fast_hot, where the first attempt
+(20 ns) ended with a time reversal and the second (10 ns) ran clean. PG came
+at VDD 2.847 V (tt), 2.845 V (slow_cold) and 2.854 V (fast_hot), VOUT peaked
+at 1.201 V, 1.208 V and 1.202 V, and FAULT stayed below 1e-5 of VDDL. The
+page of ``make slow-ramp`` was not written by these runs.
+
 
 Drawing the core
 ----------------
