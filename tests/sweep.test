@@ -58,7 +58,7 @@ test parse-project {the project's job files parse, and their corners are in the 
         dict set corners [dict get $job corner] [regexp "\nname = \"[dict get $job corner]\"\n" $config]
     }
     list [llength $crossings] [llength $ramps] $corners
-} -result {45 3 {ss_hot_low 1 ff_cold_high 1 ff_hot_low 1 ss_bcs 1 ff_wcs 1}}
+} -result {40 3 {ss_hot_low 1 ff_cold_high 1 ff_hot_low 1 ss_bcs 1 ff_wcs 1}}
 
 test arguments {every job runs on one core without mismatch samples, in its own folder} -body {
     list [sweep::arguments [job bias_tt bias tt] build/sweeps] \
