@@ -104,6 +104,14 @@ fast_hot to slow_cold, schematic), so that PG, which falls through its level
 shifter and the synchronisers' clear within tens of nanoseconds, is low
 before the pass gate is cut, also at 5 mA.
 
+EN may be high while VDD ramps up. The bias time-out counts only while
+VDD_OK is high, so a slow ramp raises no FAULT, and the regulator wakes once
+VDD has passed the monitor's rising trip. On a ramp from 0 V to 3.0 V in
+1 ms with EN high, PG came at VDD 2.845 to 2.854 V, VOUT peaked at 1.208 V
+at most and FAULT stayed low (make slow-ramp, every corner, RTL sequencer,
+extracted core). On a ramp of 100 us PG came at 2.98 to 3.00 V and VOUT
+peaked at 1.216 V at most (make slow-ramp-short).
+
 A glitch faster than the monitor (100 to 300 ns) is caught by supply_guard.
 It keeps a memory of VDD on 0.5 pF behind 1 MOhm, and a wide PMOS between the
 memory and VDD sets a latch once VDD has fallen about a threshold voltage

@@ -545,8 +545,11 @@ to its end. Started with ``signoff sim`` on the slow-ramp configuration
 about 200 s at slow_cold and 700 s at fast_hot, where the first attempt
 (20 ns) ended with a time reversal and the second (10 ns) ran clean. PG came
 at VDD 2.847 V (tt), 2.845 V (slow_cold) and 2.854 V (fast_hot), VOUT peaked
-at 1.201 V, 1.208 V and 1.202 V, and FAULT stayed below 1e-5 of VDDL. The
-page of ``make slow-ramp`` was not written by these runs.
+at 1.201 V, 1.208 V and 1.202 V, and FAULT stayed below 1e-5 of VDDL.
+``make slow-ramp`` then ran the same jobs on the design with the monitor's
+hold of the reference check and wrote doc/slow_ramp.rst with the same
+figures to within 0.1 mV. The 100 us page was written again on that design
+as well, and it stays as a second, faster ramp.
 
 
 Drawing the core

@@ -198,11 +198,10 @@ with stated slews, and a shorter CI run. Figures are from the schematics.
        FAULT.
      - tests/sequencer.test, case 9: VDD_OK low for 50 us with EN high, no
        FAULT (Icarus). make slow-ramp: the whole regulator on the 1 ms
-       ramp, recorded in the design notes; the 1 ms run has not finished
-       within the time it was given. make slow-ramp-short: the same bench on
-       a 100 us ramp at every corner, with no FAULT, PG at VDD 2.98 to
-       3.00 V and VOUT at most 1.216 V (slow_cold; doc/slow_ramp_100us.rst,
-       sequencer RTL, extracted core).
+       ramp at every corner, with no FAULT, PG at VDD 2.845 to 2.854 V and
+       VOUT at most 1.208 V (slow_cold; sequencer RTL, extracted core).
+       make slow-ramp-short: the same bench on a 100 us ramp, PG at VDD
+       2.98 to 3.00 V and VOUT at most 1.216 V (slow_cold).
    * - R17
      - medium
      - The CI run took 38 minutes and 180 CPU-minutes, most of it in

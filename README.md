@@ -215,4 +215,4 @@ All are in doc/.
 - Datasheet: pins, operating conditions, every figure of the specification with its run and margin, the main curves, the supply currents, the real-number model and the changes from the 5 V sizing of the reused OTA.
 - Design review: the findings of the reviews of the plan, of the first cut and of the repairs, each with the run that covers it.
 - Design notes: the design failures met so far, with cause and fix.
-- Corner crossings and supply ramp of 100 us: the runs outside CI, written by scripts/sweep.tcl (the page of the 1 ms ramp, doc/slow_ramp.rst, is written by `make slow-ramp` and has not been written yet, see the design notes).
+- Corner crossings, slow supply ramp (1 ms) and supply ramp of 100 us: the runs outside CI, written by scripts/sweep.tcl.
