@@ -174,13 +174,13 @@ distance from the result to the limit.
      - top, extracted core
    * - vout_0ma: VOUT at 0 mA, 3 sigma of 30 mismatch samples
      - 1.164 to 1.236 V
-     - 1.193 to 1.211 V (fast_hot)
-     - 25 mV
+     - 1.193 to 1.208 V (fast_hot)
+     - 28 mV
      - dcload, extracted core
    * - vout_5ma: VOUT at 5 mA, 3 sigma of 30 mismatch samples
      - 1.164 to 1.236 V
-     - 1.191 to 1.209 V (fast_hot)
-     - 27 mV
+     - 1.192 to 1.206 V (fast_hot)
+     - 28 mV
      - dcload, extracted core
    * - wake: EN to VOUT within 2 %, 5 mA
      - at most 10 us
@@ -260,9 +260,7 @@ distance from the result to the limit.
 
 The project adds rows of its own for the conditions that a processor's
 supply imposes: supply ramps and dips, load slews, VDDL absent and the
-power-good timing. The monitor rows were measured again with ``signoff sim`` at
-the three corners and 30 mismatch samples after the reference check gained
-its hold at enable, and CI has not run them since.
+power-good timing.
 
 .. list-table::
    :header-rows: 1
@@ -290,8 +288,8 @@ its hold at enable, and CI has not run them since.
      - modelfit, extracted core
    * - wake_peak: VOUT peak during wake-up
      - at most 1.32 V
-     - 1.209 V (slow_cold, 0 mA)
-     - 111 mV
+     - 1.208 V (slow_cold, 0 mA)
+     - 112 mV
      - top, extracted core
    * - pg_after_vout: lowest VOUT while PG is high
      - at least 1.14 V
@@ -345,7 +343,7 @@ its hold at enable, and CI has not run them since.
      - glitch, RTL sequencer, extracted core
    * - glitch_pg_late: PG high with VOUT below 1.14 V, the same glitches
      - at most 1.0 us
-     - 0.051 us (slow_cold)
+     - 0.052 us (slow_cold)
      - 0.95 us
      - glitch, RTL sequencer, extracted core
    * - range_low, range_high: VDD 3.6 to 3.0 to 3.6 V at 0.05 V/us
@@ -367,47 +365,47 @@ its hold at enable, and CI has not run them since.
      - 2.65 to 2.85 V
      - 2.690 to 2.831 V (fast_hot)
      - 19 mV
-     - monitor, schematic, signoff sim
+     - monitor, schematic
    * - monitor_rise: VDD_OK rising trip, 3 sigma of 30 samples
      - 2.75 to 2.95 V
      - 2.761 to 2.908 V (slow_cold)
      - 11 mV
-     - monitor, schematic, signoff sim
+     - monitor, schematic
    * - monitor_safe: VDD_OK while disabled or below 2.5 V
      - at most 0.3 V
      - 0.014 V (fast_hot)
      - 0.286 V
-     - monitor, schematic, signoff sim
+     - monitor, schematic
    * - monitor_start: enable to VDD_OK
      - at most 1 us
      - 0.84 us (slow_cold)
      - 0.16 us
-     - monitor, schematic, signoff sim
+     - monitor, schematic
    * - monitor_ramp: VDD_OK below 2.5 V, 3 us ramp from 0 V, EN following VDD, 30 samples
      - at most 0.3 V
      - 0.078 V (slow_cold)
      - 0.222 V
-     - monitor, schematic, signoff sim
+     - monitor, schematic
    * - monitor_vref: VREF at which VDD_OK is released, 30 samples
      - 0.25 to 0.50 V
      - 0.347 to 0.450 V (fast_hot highest)
      - 50 mV
-     - monitor, schematic, signoff sim
+     - monitor, schematic
    * - monitor_vref_low: VDD_OK while VREF is below 0.25 V, 30 samples
      - at most 0.3 V
      - 0.005 V (fast_hot)
      - 0.295 V
-     - monitor, schematic, signoff sim
+     - monitor, schematic
    * - monitor_vref_enable: VDD_OK after EN rises with VREF held at 0.24 V, 30 samples
      - at most 0.3 V
      - 0.003 V (fast_hot)
      - 0.297 V
-     - monitor, schematic, signoff sim
+     - monitor, schematic
    * - monitor_edges: VDD_OK edges through the monitor bench, 30 samples
      - exactly 8
      - 8 in every run
      - none
-     - monitor, schematic, signoff sim
+     - monitor, schematic
 
 Curves
 ------

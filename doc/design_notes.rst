@@ -1105,3 +1105,18 @@ fast_hot every row held. The attempts that ended clean were 20 ns
 (fast_hot) for dip at both loads, 10 ns for glitch, 7 ns for loadstep and
 10 ns for the model's wake-up. Those benches took 65 s, 306 s, 48 s, 46 s
 and 102 s of processor time for the two corners together.
+
+The first clean-clone run with the digital clock, the single dcload run for
+both loads and the monitor's new case took 14 minutes 49 s and 102.2
+processor-minutes on 8 cores (149.0 before). By bench (processes sampled
+every half second): top 33.6, off 18.5, monitor 11.7, dcload 8.1, dip 7.7,
+glitch 4.3, model 2.4, absent 1.5 and loadstep 1.3 minutes, the rest 9.
+Ten transients were stopped and run again: two of top and one of off with
+"timestep too small" at a clock edge, after 3 to 5 us of simulated time,
+and seven of glitch, dip and absent with a time reversal. The glitch run at
+tt needed five attempts, four of them reversals at the clock edge of
+10.05 us, and dip at fast_hot two, although the runs of the same decks on
+the design before the monitor's hold needed fewer. The monitor's hold
+delays VDD_OK by about 17 ns at slow_cold, which moves the clock edges at
+which the RTL's outputs change relative to the analog steps, so the
+attempts a run needs change with any such edit.

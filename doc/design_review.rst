@@ -451,8 +451,9 @@ built yet.
        own (modelfit), which the Miller fault reruns; dcload reads both
        loads from one start-up; windows and waits are cut to what their
        figures need (see the design notes). top and off keep the gates.
-     - .ci/run prints its time: 20 minutes and 149.0 CPU-minutes on 8
-       cores in the clean-clone run, inside the budget of 150 and above
+     - .ci/run prints its time: 102.2 CPU-minutes and 14 minutes 49 s on
+       8 cores in the clean-clone run with the digital clock (20 minutes
+       and 149.0 CPU-minutes before it), inside the budget of 150 and above
        the aim of 100 (pending row ci_time). The README gives CPU-minutes
        by bench.
    * - R27
@@ -504,7 +505,9 @@ depths and widths outside the project.
        on another of the same kind.
      - The benches with the sequencer's RTL take a digital clock that only
        the RTL sees, and dcload reads its 0 mA and 5 mA rows from one run.
-     - .ci/run prints its time; the README gives CPU-minutes by bench.
+     - .ci/run prints its time: 102.2 CPU-minutes in the clean-clone run
+       after both changes, 133 on a machine 30 % slower. The README gives
+       CPU-minutes by bench.
    * - R31
      - low
      - The sequencer cell's reason in the signoff configuration said that

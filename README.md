@@ -30,8 +30,8 @@ Each figure is the worst over the three corners of the specification (tt: 3.3 V,
 |---|---|---|---|
 | function_tt: VOUT error after power-good, 0 and 5 mA | at most 3 % | 0.040 % (0 mA) | top at tt, extracted core |
 | function: the same at every corner | at most 3 % | 0.200 % (slow_cold, 5 mA; settled window 0.45 us after PG) | top, extracted core |
-| vout_0ma: VOUT at 0 mA, 30 mismatch samples, 3 sigma | 1.164 to 1.236 V | 1.193 to 1.211 V (widest at fast_hot) | dcload, extracted core |
-| vout_5ma: VOUT at 5 mA, 30 mismatch samples, 3 sigma | 1.164 to 1.236 V | 1.191 to 1.209 V (fast_hot) | dcload, extracted core |
+| vout_0ma: VOUT at 0 mA, 30 mismatch samples, 3 sigma | 1.164 to 1.236 V | 1.193 to 1.208 V (fast_hot) | dcload, extracted core |
+| vout_5ma: VOUT at 5 mA, 30 mismatch samples, 3 sigma | 1.164 to 1.236 V | 1.192 to 1.206 V (fast_hot) | dcload, extracted core |
 | wake: EN to VOUT within 2 %, 5 mA | at most 10 us | 7.57 us (slow_cold) | top, extracted core |
 | phase_margin, 0 and 5 mA | at least 45 deg | 69.5 deg (tt, 0 mA) | loop, extracted core |
 | quiescent current at 0 mA, VDD | at most 70 uA | 56.9 uA | top at tt, extracted core |
@@ -42,7 +42,7 @@ Each figure is the worst over the three corners of the specification (tt: 3.3 V,
 | bias_startup, three cases | at most 2.0 us | 0.42 us (slow_cold) | bias, extracted ptat_ref |
 | gain_window (own, ota_p alone): DC gain from VDD - 1.6 V to VDD - 0.45 V | at least 50 dB | 51.5 dB (fast_hot) | ota_gain, extracted ota_p |
 | startup (own, ptat_ref alone): enable to the current within 10 % | at most 2.0 us | 0.42 us (slow_cold) | ptat_start, extracted ptat_ref |
-| wake_peak (own): VOUT peak during wake-up | at most 1.32 V | 1.209 V (slow_cold, 0 mA) | top, extracted core |
+| wake_peak (own): VOUT peak during wake-up | at most 1.32 V | 1.208 V (slow_cold, 0 mA) | top, extracted core |
 | pg_after_vout (own): lowest VOUT while PG is high | at least 1.14 V | 1.195 V (slow_cold, 5 mA) | top, extracted core |
 | absent_peak (own): VOUT peak, VDDL absent, VDD to 3.6 V | at most 1.32 V | 0.383 V (slow_cold) | absent, RTL sequencer, extracted core |
 | absent_current (own): supply current, VDDL absent | at most 2 uA | 0.42 uA (slow_cold) | absent, RTL sequencer, extracted core |
@@ -53,19 +53,19 @@ Each figure is the worst over the three corners of the specification (tt: 3.3 V,
 | dip_peak (own): VOUT peak, VDD dip to 1.0 V and return in 1 us, 0 and 5 mA | at most 1.32 V | 1.202 V (fast_hot, 0 mA) | dip, RTL sequencer, extracted core |
 | pg_after_vout_dip (own): lowest VOUT while PG is high, ramp and dips, 0 and 5 mA | at least 1.14 V | 1.179 V (slow_cold, 5 mA) | dip, RTL sequencer, extracted core |
 | glitch_peak (own): VOUT peak, 30 ns VDD glitches to 2.4 V and to 3.0 V, 5 mA | at most 1.32 V | 1.275 V (slow_cold) | glitch, RTL sequencer, extracted core |
-| glitch_pg_late (own): PG high with VOUT below 1.14 V, the same glitches | at most 1.0 us | 0.051 us (slow_cold) | glitch, RTL sequencer, extracted core |
+| glitch_pg_late (own): PG high with VOUT below 1.14 V, the same glitches | at most 1.0 us | 0.052 us (slow_cold) | glitch, RTL sequencer, extracted core |
 | range_low and range_high (own): VDD 3.6 to 3.0 to 3.6 V at 0.05 V/us, 0 and 5 mA | 1.164 to 1.236 V | 1.179 to 1.220 V (slow_cold) | supplyslew, extracted core |
 | load_ramp_low and load_ramp_high (own): 0 to 5 mA and back at 0.05 mA/us | 1.164 to 1.236 V | 1.180 to 1.224 V (slow_cold) | loadslew, extracted core |
 | pg_drop (own): PG high with VOUT below 1.14 V, 100 ns load step and release | at most 1.0 us | 0.74 us (slow_cold) | loadstep, RTL sequencer, extracted core |
-| monitor_fall (own): VDD_OK falling trip, 30 samples, 3 sigma | 2.65 to 2.85 V | 2.690 to 2.831 V (fast_hot) | monitor, schematic, signoff sim |
-| monitor_rise (own): VDD_OK rising trip, 30 samples, 3 sigma | 2.75 to 2.95 V | 2.761 to 2.908 V (slow_cold) | monitor, schematic, signoff sim |
-| monitor_safe (own): VDD_OK while disabled or below 2.5 V | at most 0.3 V | 0.014 V (fast_hot) | monitor, schematic, signoff sim |
-| monitor_start (own): enable to VDD_OK | at most 1 us | 0.84 us (slow_cold) | monitor, schematic, signoff sim |
-| monitor_ramp (own): VDD_OK below 2.5 V on a 3 us ramp from 0 V, EN following VDD, 30 samples | at most 0.3 V | 0.078 V (slow_cold) | monitor, schematic, signoff sim |
-| monitor_vref (own): VREF at which VDD_OK is released, 30 samples | 0.25 to 0.50 V | 0.347 to 0.450 V (fast_hot highest) | monitor, schematic, signoff sim |
-| monitor_vref_low (own): VDD_OK while VREF is below 0.25 V, 30 samples | at most 0.3 V | 0.005 V (fast_hot) | monitor, schematic, signoff sim |
-| monitor_vref_enable (own): VDD_OK after EN rises with VREF held at 0.24 V, 30 samples | at most 0.3 V | 0.003 V (fast_hot) | monitor, schematic, signoff sim |
-| monitor_edges (own): VDD_OK edges through the monitor bench, 30 samples | 8 | 8 in every run | monitor, schematic, signoff sim |
+| monitor_fall (own): VDD_OK falling trip, 30 samples, 3 sigma | 2.65 to 2.85 V | 2.690 to 2.831 V (fast_hot) | monitor, schematic |
+| monitor_rise (own): VDD_OK rising trip, 30 samples, 3 sigma | 2.75 to 2.95 V | 2.761 to 2.908 V (slow_cold) | monitor, schematic |
+| monitor_safe (own): VDD_OK while disabled or below 2.5 V | at most 0.3 V | 0.014 V (fast_hot) | monitor, schematic |
+| monitor_start (own): enable to VDD_OK | at most 1 us | 0.84 us (slow_cold) | monitor, schematic |
+| monitor_ramp (own): VDD_OK below 2.5 V on a 3 us ramp from 0 V, EN following VDD, 30 samples | at most 0.3 V | 0.078 V (slow_cold) | monitor, schematic |
+| monitor_vref (own): VREF at which VDD_OK is released, 30 samples | 0.25 to 0.50 V | 0.347 to 0.450 V (fast_hot highest) | monitor, schematic |
+| monitor_vref_low (own): VDD_OK while VREF is below 0.25 V, 30 samples | at most 0.3 V | 0.005 V (fast_hot) | monitor, schematic |
+| monitor_vref_enable (own): VDD_OK after EN rises with VREF held at 0.24 V, 30 samples | at most 0.3 V | 0.003 V (fast_hot) | monitor, schematic |
+| monitor_edges (own): VDD_OK edges through the monitor bench, 30 samples | 8 | 8 in every run | monitor, schematic |
 | model_agreement: wake-up of the real-number model against the transistors, 5 mA | at most 15 % | 2.88 % (fast_hot) | model, model and RTL sequencer with extracted core |
 | model_unity_gain (own): loop unity-gain frequency at 5 mA that the model takes, slow_cold | at most 0.45 MHz | 0.420 MHz | modelfit, extracted core |
 | logic_bench and logic_reset: failures and unknown outputs of the sequencer's bench | 0 | 0 and 0 | seqbench, RTL and model in Icarus |
@@ -76,24 +76,24 @@ Each figure is the worst over the three corners of the specification (tt: 3.3 V,
 
 The two stretch rows are out of reach with a Miller-compensated loop and gate nothing: PSRR at 100 kHz is about 1 / (1 + f_u / 100 kHz), and a wake-up within 3 us would need the sequencer's waits and the Miller slew to fit in under 1 us.
 
-The clean-clone run of `.ci/run` ended SIGNOFF PASS for arireg (every row of the specification and of the project's own met, the three planted faults of arireg caught), ota_p and ptat_ref (DRC, LVS, extraction and their rows at the three corners, the planted layout fault caught). It took 20 minutes of wall time and 149.0 CPU-minutes on 8 cores, inside the budget of 150 CPU-minutes and above the aim of about 100; a second clean-clone run, of the documents that report it, took 19 minutes and 140.0 CPU-minutes. The specification's stretch rows wake_fast and psrr are printed and missed.
+The clean-clone run of `.ci/run` ended SIGNOFF PASS for arireg (every row of the specification and of the project's own met, the three planted faults of arireg caught), ota_p and ptat_ref (DRC, LVS, extraction and their rows at the three corners, the planted layout fault caught). It took 14 minutes 49 seconds of wall time and 102.2 CPU-minutes on 8 cores, inside the budget of 150 CPU-minutes with 30 % in hand (133 on a machine 30 % slower) and above the aim of about 100. The specification's stretch rows wake_fast and psrr are printed and missed.
 
-CPU-minutes by bench in that run, summed over the processes of each bench (user and system time, sampled every half second, so runs shorter than that are missed):
+CPU-minutes by bench in that run, summed over the processes of each bench (user and system time, sampled every half second, so runs shorter than that are missed). A stopped attempt is a transient that ngspice ended with "timestep too small" or in which the Icarus shim reported a time reversal, and that scripts/tran_bench.tcl ran again with another maximum step.
 
 | Bench | Runs | CPU-minutes | Note |
 |---|---|---|---|
-| top | 6 (and one stopped attempt) | 34.3 | sequencer gates at transistor level |
-| dip | 6 | 26.7 | 0 and 5 mA, RTL sequencer |
-| off | 3 | 16.7 | sequencer gates at transistor level, 105 C |
-| dcload | 183 | 16.5 | 30 mismatch samples at 0 and 5 mA, three corners |
-| monitor | 93 | 10.9 | 30 mismatch samples, three corners |
-| glitch | 3 | 8.6 | RTL sequencer |
-| loadstep | 3 | 7.8 | RTL sequencer |
-| model | 3 | 6.2 | block simulations, the model in Icarus, RTL wake-up |
-| absent | 3 | 6.1 | RTL sequencer |
-| loop, psrr, loadslew, supplyslew, modelfit, bias, gm, ota_gain, ptat_start | | 7.2 | |
-| planted faults | | 1.2 | |
-| build, flow, DRC, LVS, extraction, Icarus, Tcl tests, signoff itself | | 4.4 | the sampled total is 146.7 of the 149.0 that .ci/run printed |
+| top | 6 (and 2 stopped attempts) | 33.6 | sequencer gates at transistor level |
+| off | 3 (and 1 stopped attempt) | 18.5 | sequencer gates at transistor level, 105 C |
+| monitor | 93 | 11.7 | 30 mismatch samples and a run without mismatch, three corners |
+| dcload | 93 | 8.1 | 0 and 5 mA in one run, 30 mismatch samples and a run without mismatch, three corners |
+| dip | 6 (and 2 stopped attempts) | 7.7 | 0 and 5 mA, RTL sequencer |
+| glitch | 3 (and 5 stopped attempts) | 4.3 | RTL sequencer |
+| model | 3 | 2.4 | block simulations, the model in Icarus, RTL wake-up |
+| absent | 3 (and 2 stopped attempts) | 1.5 | RTL sequencer |
+| loadstep | 3 | 1.3 | RTL sequencer |
+| loop, psrr, loadslew, supplyslew, modelfit, bias, gm, ota_gain, ptat_start | | 7.0 | |
+| planted faults | | 1.3 | |
+| build, flow, DRC, LVS, extraction, Icarus, Tcl tests, signoff itself | | 2.7 | the sampled total is 100.1 of the 102.2 that .ci/run printed |
 
 Each block's shortest bench was also run once at the crossings of the ranges (ss at 105 C and 3.0 V, ff at -20 C and 3.6 V, ff at 105 C and 3.0 V, ss with bcs passives, ff with wcs passives) by `make crossings`, before the core was drawn and before the error amplifier's mirrors were lengthened (schematic). Every row was met there except the stretch row wake_fast (see the corner-crossings page in doc/).
 
