@@ -1115,8 +1115,8 @@ Ten transients were stopped and run again: two of top and one of off with
 "timestep too small" at a clock edge, after 3 to 5 us of simulated time,
 and seven of glitch, dip and absent with a time reversal. The glitch run at
 tt needed five attempts, four of them reversals at the clock edge of
-10.05 us, and dip at fast_hot two, although the runs of the same decks on
-the design before the monitor's hold needed fewer. The monitor's hold
+10.05 us, where it had needed two on the design before the monitor's hold.
+The monitor's hold
 delays VDD_OK by about 17 ns at slow_cold, which moves the clock edges at
 which the RTL's outputs change relative to the analog steps, so the
 attempts a run needs change with any such edit.
