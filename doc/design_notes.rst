@@ -1120,3 +1120,7 @@ The monitor's hold
 delays VDD_OK by about 17 ns at slow_cold, which moves the clock edges at
 which the RTL's outputs change relative to the analog steps, so the
 attempts a run needs change with any such edit.
+Every ladder of maximum steps of the clocked testbenches therefore got two
+or three more steps at its end (6, 8, 12 or 14 ns and 4 or 2 ns), which cost
+nothing while an earlier step runs clean and make it less likely that every
+attempt of a run is stopped.
