@@ -110,7 +110,8 @@ VDD has passed the monitor's rising trip. On a ramp from 0 V to 3.0 V in
 1 ms with EN high, PG came at VDD 2.845 to 2.854 V, VOUT peaked at 1.208 V
 at most and FAULT stayed low (make slow-ramp, every corner, RTL sequencer,
 extracted core). On a ramp of 100 us PG came at 2.98 to 3.00 V and VOUT
-peaked at 1.216 V at most (make slow-ramp-short).
+peaked at 1.216 V at most (make slow-ramp-short, every corner, RTL
+sequencer, extracted core).
 
 A glitch faster than the monitor (100 to 300 ns) is caught by supply_guard.
 It keeps a memory of VDD on 0.5 pF behind 1 MOhm, and a wide PMOS between the
