@@ -53,7 +53,9 @@ VREF   0.600 V           input      reference from the system; VDD_OK is held lo
 EN     VDDL              input      high to run, low for deep sleep
 CLK    VDDL              input      10 MHz clock; must run while EN is high, because PG and FAULT
                                     move only on its edges; may run or stop in deep sleep
-RST_N  VDDL              input      asynchronous reset of the sequencer, active low
+RST_N  VDDL              input      asynchronous reset of the sequencer, active low; hold RST_N
+                                    or EN low until VDDL is up, or FAULT may power up set and
+                                    stay high until EN falls
 VOUT   1.20 V            output     regulated core supply, 0 to 5 mA, 100 pF on chip
 PG     VDDL              output     power-good
 FAULT  VDDL              output     BIAS_OK not within 40 clocks while VDD is in range, or power-good
@@ -73,6 +75,9 @@ load                        0 to 5 mA
 load slew                   at most 0.05 mA/us              for VOUT within 3 % (loadslew)
 VDD slew                    at most 0.05 V/us               above the monitor's trip, for VOUT within
                                                             3 % and a truthful PG (supplyslew, dip)
+capacitance at VOUT         none beyond the 100 pF on       the phase margin at 0 mA falls below
+                            chip                            45 deg with about 250 pF more (design
+                                                            review, finding R19)
 ==========================  ==============================  ===========================================
 
 The corners of the specification are tt (tt, 3.3 V, 27 C, VDDL 1.20 V),
@@ -102,7 +107,9 @@ sequencer back to its bias step. VDD_OK reaches the pass stage's interlock
 through an RC that delays its fall by 53 to 131 ns (pass stage alone,
 fast_hot to slow_cold, schematic), so that PG, which falls through its level
 shifter and the synchronisers' clear within tens of nanoseconds, is low
-before the pass gate is cut, also at 5 mA.
+before the pass gate is cut, also at 5 mA. PG stays truthful only when VDD
+reaches the trip at the stated slew; a faster fall, such as a dip to 1.0 V
+within 1 us at 5 mA, takes VOUT below 1.14 V while PG is still high.
 
 EN may be high while VDD ramps up. The bias time-out counts only while
 VDD_OK is high, so a slow ramp raises no FAULT, and the regulator wakes once
@@ -327,12 +334,13 @@ power-good timing.
      - 1.201 V (fast_hot, 0 mA)
      - 119 mV
      - dip, RTL sequencer, extracted core
-   * - dip_peak: VOUT peak, VDD dip to 1.0 V and return in 1 us
+   * - dip_peak: VOUT peak, VDD at 0.05 V/us to 2.64 V, 2 us there, then
+       to 1.0 V in 1 us, 2 us there and back in 1 us
      - at most 1.32 V
      - 1.202 V (fast_hot, 0 mA)
      - 118 mV
      - dip, RTL sequencer, extracted core
-   * - pg_after_vout_dip: lowest VOUT while PG is high, ramp and dips
+   * - pg_after_vout_dip: lowest VOUT while PG is high, ramp and that dip
      - at least 1.14 V
      - 1.179 V (slow_cold, 5 mA)
      - 39 mV

@@ -50,8 +50,8 @@ Each figure is the worst over the three corners of the specification (tt: 3.3 V,
 | vref_late_peak (own): VOUT peak once VREF rises 10 us after EN | at most 1.32 V | 1.205 V (slow_cold) | absent, RTL sequencer, extracted core |
 | ramp_peak (own): VOUT peak, 3 us VDD ramp with EN high, 0 and 5 mA | at most 1.32 V | 1.207 V (slow_cold, 0 mA) | dip, RTL sequencer, extracted core |
 | trip_peak (own): VOUT peak, VDD 2 us at 2.64 V, 0 and 5 mA | at most 1.32 V | 1.201 V (fast_hot, 0 mA) | dip, RTL sequencer, extracted core |
-| dip_peak (own): VOUT peak, VDD dip to 1.0 V and return in 1 us, 0 and 5 mA | at most 1.32 V | 1.202 V (fast_hot, 0 mA) | dip, RTL sequencer, extracted core |
-| pg_after_vout_dip (own): lowest VOUT while PG is high, ramp and dips, 0 and 5 mA | at least 1.14 V | 1.179 V (slow_cold, 5 mA) | dip, RTL sequencer, extracted core |
+| dip_peak (own): VOUT peak, VDD at 0.05 V/us to 2.64 V, 2 us there, then to 1.0 V in 1 us, 2 us there and back in 1 us, 0 and 5 mA | at most 1.32 V | 1.202 V (fast_hot, 0 mA) | dip, RTL sequencer, extracted core |
+| pg_after_vout_dip (own): lowest VOUT while PG is high, ramp and that dip, 0 and 5 mA | at least 1.14 V | 1.179 V (slow_cold, 5 mA) | dip, RTL sequencer, extracted core |
 | glitch_peak (own): VOUT peak, 30 ns VDD glitches to 2.4 V and to 3.0 V, 5 mA | at most 1.32 V | 1.275 V (slow_cold) | glitch, RTL sequencer, extracted core |
 | glitch_pg_late (own): PG high with VOUT below 1.14 V, the same glitches | at most 1.0 us | 0.052 us (slow_cold) | glitch, RTL sequencer, extracted core |
 | range_low and range_high (own): VDD 3.6 to 3.0 to 3.6 V at 0.05 V/us, 0 and 5 mA | 1.164 to 1.236 V | 1.179 to 1.220 V (slow_cold) | supplyslew, extracted core |
@@ -105,7 +105,7 @@ The comparator's inputs are VREF on INP and vpg on INN, so its output (VOUT_LOW)
 
 EN low (or RST_N low) clears every enable, PG and FAULT at once, without a clock. BIAS_OK and VDD_OK clear their synchronisers as they fall, so PG drops at once and the sequencer returns to its bias step on the next clock, however short the fall. FAULT is raised if BIAS_OK has not come within 40 clocks while VDD_OK is high, or power-good within 100 clocks of en_pass or of its loss. FAULT stays high until EN falls, also when power-good returns, and the sequencer keeps trying.
 
-The pass stage holds its gate at VDD unless EN_PASS, EN_AMP, BIAS_OK and VDD_OK are all high, and every ls_up output settles low while VDDL is absent. vdd_monitor compares a tap of VDD with VREF: VDD_OK falls at 2.758 to 2.773 V and rises at 2.829 to 2.844 V over the three corners without mismatch (monitor, 10 mV/us ramp, schematic), so a supply dip below the falling trip (about 2.76 V) restarts the whole sequence from the bias step, while a dip that stays above it is ridden by the loop at the stated supply slew. The VDD_OK that the interlock sees falls 53 to 131 ns late (an RC in the pass stage; pass stage alone, fast_hot to slow_cold, schematic), so that PG, which falls through ls_down and the synchronisers' clear within tens of nanoseconds, drops before the pass gate is cut in a dip at full load.
+The pass stage holds its gate at VDD unless EN_PASS, EN_AMP, BIAS_OK and VDD_OK are all high, and every ls_up output settles low while VDDL is absent. vdd_monitor compares a tap of VDD with VREF: VDD_OK falls at 2.758 to 2.773 V and rises at 2.829 to 2.844 V over the three corners without mismatch (monitor, 10 mV/us ramp, schematic), so a supply dip below the falling trip (about 2.76 V) restarts the whole sequence from the bias step, while a dip that stays above it is ridden by the loop at the stated supply slew. The VDD_OK that the interlock sees falls 53 to 131 ns late (an RC in the pass stage; pass stage alone, fast_hot to slow_cold, schematic), so that PG, which falls through ls_down and the synchronisers' clear within tens of nanoseconds, drops before the pass gate is cut in a dip at full load. PG stays truthful only when VDD reaches the trip at the stated slew; a faster fall, such as a dip to 1.0 V within 1 us at 5 mA, takes VOUT below 1.14 V while PG is still high.
 
 The monitor needs 100 to 300 ns to see a falling supply, so a fast glitch passes it. supply_guard keeps a memory of VDD on 0.5 pF behind 1 MOhm. A wide PMOS with its source on the memory and its gate on VDD conducts once VDD has fallen below the memory by about a threshold voltage, and sets a latch while en_pass is high. The set latch holds the pass gate at VDD and pulls the VDD_OK seen by the pass stage and the sequencer low, so PG falls at once and the sequence restarts from its bias step. en_pass low clears the latch, and the regulator comes back through its ordinary wake-up instead of a gate that was left low when VDD returned.
 
@@ -117,6 +117,7 @@ Conditions of use beyond the specification's rows:
 | load slew, 0 to 5 mA and back, for VOUT within 3 % | at most 0.05 mA/us (5 mA in 100 us) | loadslew, every corner, extracted core |
 | VREF | VOUT, PG and the supply trip follow VREF; the monitor holds VDD_OK low while VREF is below about 0.1 x VDD, also through an enable with VREF at 0.24 V, and releases it at 0.35 to 0.45 V (VREF rising at 0.1 V/us) | monitor, every corner, 30 mismatch samples, schematic |
 | power-good response to a 100 ns load step | PG falls within 1 us of VOUT leaving 1.14 V (0.74 us worst) | loadstep, slow_cold, extracted core |
+| capacitance at VOUT | none beyond the 100 pF on chip; the phase margin at 0 mA falls below 45 deg with about 250 pF more | design review, finding R19 |
 
 | Port | Domain | Direction | Function |
 |---|---|---|---|
@@ -126,7 +127,7 @@ Conditions of use beyond the specification's rows:
 | VREF | 0.600 V | input | reference from the system |
 | EN | VDDL | input | high to run, low for deep sleep |
 | CLK | VDDL | input | 10 MHz clock; must run while EN is high, because PG and FAULT move only on its edges; may run or stop in deep sleep |
-| RST_N | VDDL | input | asynchronous reset of the sequencer, active low |
+| RST_N | VDDL | input | asynchronous reset of the sequencer, active low; hold RST_N or EN low until VDDL is up, or FAULT may power up set and stay high until EN falls |
 | VOUT | 1.20 V | output | regulated core supply, 0 to 5 mA |
 | PG | VDDL | output | power-good |
 | FAULT | VDDL | output | BIAS_OK not reached within 40 clocks while VDD is in range, or power-good not within 100 clocks; cleared by EN low |
