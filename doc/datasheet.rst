@@ -76,8 +76,10 @@ load slew                   at most 0.05 mA/us              for VOUT within 3 % 
 VDD slew                    at most 0.05 V/us               above the monitor's trip, for VOUT within
                                                             3 % and a truthful PG (supplyslew, dip)
 capacitance at VOUT         none beyond the 100 pF on       the phase margin at 0 mA falls below
-                            chip                            45 deg with about 250 pF more (design
-                                                            review, finding R19)
+                            chip                            45 deg with about 250 pF more (ac runs
+                                                            with it added, every corner, extracted
+                                                            core, outside the project's benches;
+                                                            design review, finding R19)
 ==========================  ==============================  ===========================================
 
 The corners of the specification are tt (tt, 3.3 V, 27 C, VDDL 1.20 V),
@@ -109,7 +111,9 @@ fast_hot to slow_cold, schematic), so that PG, which falls through its level
 shifter and the synchronisers' clear within tens of nanoseconds, is low
 before the pass gate is cut, also at 5 mA. PG stays truthful only when VDD
 reaches the trip at the stated slew; a faster fall, such as a dip to 1.0 V
-within 1 us at 5 mA, takes VOUT below 1.14 V while PG is still high.
+within 1 us at 5 mA, takes VOUT below 1.14 V while PG is still high (RTL
+sequencer, extracted core, tt, slow_cold and fast_hot, in runs outside the
+project's benches).
 
 EN may be high while VDD ramps up. The bias time-out counts only while
 VDD_OK is high, so a slow ramp raises no FAULT, and the regulator wakes once
@@ -120,7 +124,9 @@ extracted core). On a ramp of 100 us PG came at 2.98 to 3.00 V and VOUT
 peaked at 1.216 V at most (make slow-ramp-short, every corner, RTL
 sequencer, extracted core).
 
-A glitch faster than the monitor (100 to 300 ns) is caught by supply_guard.
+A glitch faster than the monitor, which needs 133 to 186 ns to see a supply
+that falls at 2 V/us (monitor, every corner with 30 mismatch samples,
+schematic), is caught by supply_guard.
 It keeps a memory of VDD on 0.5 pF behind 1 MOhm, and a wide PMOS between the
 memory and VDD sets a latch once VDD has fallen about a threshold voltage
 below it. The set latch holds the pass gate at VDD and pulls the VDD_OK of the
@@ -128,9 +134,10 @@ interlock and the sequencer low, so PG falls at once and the regulator comes
 back through its ordinary wake-up when the sequencer has cleared the latch
 with en_pass. Without it, a 30 ns glitch from 3.6 V to 2.4 V at 5 mA took
 VOUT to 0.32 V and then 1.33 V (glitch, fast_hot, extracted core, before
-the guard). The latch sets for falls of about 0.53 V
-(fast_hot) to 0.80 V (slow_cold), so at tt a glitch from 3.3 V to 3.0 V is
-ridden by the loop (VOUT down to 0.94 V for 45 ns with PG high), while at
+the guard). The latch sets for 30 ns falls of about 0.53 V (fast_hot) to
+0.80 V (slow_cold) (guard alone, schematic), so at tt a glitch from 3.3 V to
+3.0 V is ridden by the loop (VOUT down to 0.94 V for 45 ns with PG high;
+glitch, tt, RTL sequencer, extracted core), while at
 fast_hot a glitch from 3.6 V to 3.0 V restarts the regulator. With 30 ns
 glitches to 2.4 V and to 3.0 V at 5 mA VOUT stays at or below 1.275 V
 (glitch, slow_cold, RTL sequencer, extracted core).

@@ -76,7 +76,7 @@ Each figure is the worst over the three corners of the specification (tt: 3.3 V,
 
 The two stretch rows are out of reach with a Miller-compensated loop and gate nothing: PSRR at 100 kHz is about 1 / (1 + f_u / 100 kHz), and a wake-up within 3 us would need the sequencer's waits and the Miller slew to fit in under 1 us.
 
-The clean-clone run of `.ci/run` ended SIGNOFF PASS for arireg (every row of the specification and of the project's own met, the three planted faults of arireg caught), ota_p and ptat_ref (DRC, LVS, extraction and their rows at the three corners, the planted layout fault caught). It took 14 minutes 49 seconds of wall time and 102.2 CPU-minutes on 8 cores, inside the budget of 150 CPU-minutes with 30 % in hand (133 on a machine 30 % slower) and above the aim of about 100. The specification's stretch rows wake_fast and psrr are printed and missed.
+The clean-clone run of `.ci/run` ended SIGNOFF PASS for arireg (every row of the specification and of the project's own met, the three planted faults of arireg caught), ota_p and ptat_ref (DRC, LVS, extraction and their rows at the three corners, the planted layout fault caught). It took 14 minutes 49 seconds of wall time and 102.2 CPU-minutes on 8 cores, inside the budget of 150 CPU-minutes with 30 % in hand (133 on a machine 30 % slower) and above the aim of about 100. Three later clean-clone runs of the same circuits, benches and limits took 94.5 CPU-minutes (13 minutes 24 seconds), 134.1 (20 minutes 8 seconds, 9 transients stopped and run again) and 138.8 (20 minutes 20 seconds, 12 stopped), the last two inside the budget but without 30 % in hand (up to 180 on a machine 30 % slower). On 2 cores 138.8 CPU-minutes need at least 69 minutes of wall time, 90 on a machine 30 % slower, inside CI's 120. The specification's stretch rows wake_fast and psrr are printed and missed.
 
 CPU-minutes by bench in that run, summed over the processes of each bench (user and system time, sampled every half second, so runs shorter than that are missed). A stopped attempt is a transient that ngspice ended with "timestep too small" or in which the Icarus shim reported a time reversal, and that scripts/tran_bench.tcl ran again with another maximum step.
 
@@ -105,9 +105,9 @@ The comparator's inputs are VREF on INP and vpg on INN, so its output (VOUT_LOW)
 
 EN low (or RST_N low) clears every enable, PG and FAULT at once, without a clock. BIAS_OK and VDD_OK clear their synchronisers as they fall, so PG drops at once and the sequencer returns to its bias step on the next clock, however short the fall. FAULT is raised if BIAS_OK has not come within 40 clocks while VDD_OK is high, or power-good within 100 clocks of en_pass or of its loss. FAULT stays high until EN falls, also when power-good returns, and the sequencer keeps trying.
 
-The pass stage holds its gate at VDD unless EN_PASS, EN_AMP, BIAS_OK and VDD_OK are all high, and every ls_up output settles low while VDDL is absent. vdd_monitor compares a tap of VDD with VREF: VDD_OK falls at 2.758 to 2.773 V and rises at 2.829 to 2.844 V over the three corners without mismatch (monitor, 10 mV/us ramp, schematic), so a supply dip below the falling trip (about 2.76 V) restarts the whole sequence from the bias step, while a dip that stays above it is ridden by the loop at the stated supply slew. The VDD_OK that the interlock sees falls 53 to 131 ns late (an RC in the pass stage; pass stage alone, fast_hot to slow_cold, schematic), so that PG, which falls through ls_down and the synchronisers' clear within tens of nanoseconds, drops before the pass gate is cut in a dip at full load. PG stays truthful only when VDD reaches the trip at the stated slew; a faster fall, such as a dip to 1.0 V within 1 us at 5 mA, takes VOUT below 1.14 V while PG is still high.
+The pass stage holds its gate at VDD unless EN_PASS, EN_AMP, BIAS_OK and VDD_OK are all high, and every ls_up output settles low while VDDL is absent. vdd_monitor compares a tap of VDD with VREF: VDD_OK falls at 2.758 to 2.773 V and rises at 2.829 to 2.844 V over the three corners without mismatch (monitor, 10 mV/us ramp, schematic), so a supply dip below the falling trip (about 2.76 V) restarts the whole sequence from the bias step, while a dip that stays above it is ridden by the loop at the stated supply slew. The VDD_OK that the interlock sees falls 53 to 131 ns late (an RC in the pass stage; pass stage alone, fast_hot to slow_cold, schematic), so that PG, which falls through ls_down and the synchronisers' clear within tens of nanoseconds, drops before the pass gate is cut in a dip at full load. PG stays truthful only when VDD reaches the trip at the stated slew; a faster fall, such as a dip to 1.0 V within 1 us at 5 mA, takes VOUT below 1.14 V while PG is still high (RTL sequencer, extracted core, tt, slow_cold and fast_hot, in runs outside the project's benches).
 
-The monitor needs 100 to 300 ns to see a falling supply, so a fast glitch passes it. supply_guard keeps a memory of VDD on 0.5 pF behind 1 MOhm. A wide PMOS with its source on the memory and its gate on VDD conducts once VDD has fallen below the memory by about a threshold voltage, and sets a latch while en_pass is high. The set latch holds the pass gate at VDD and pulls the VDD_OK seen by the pass stage and the sequencer low, so PG falls at once and the sequence restarts from its bias step. en_pass low clears the latch, and the regulator comes back through its ordinary wake-up instead of a gate that was left low when VDD returned.
+The monitor needs 133 to 186 ns to see a supply that falls at 2 V/us (monitor, every corner with 30 mismatch samples, schematic), so a fast glitch passes it. supply_guard keeps a memory of VDD on 0.5 pF behind 1 MOhm. A wide PMOS with its source on the memory and its gate on VDD conducts once VDD has fallen below the memory by about a threshold voltage, and sets a latch while en_pass is high. The set latch holds the pass gate at VDD and pulls the VDD_OK seen by the pass stage and the sequencer low, so PG falls at once and the sequence restarts from its bias step. en_pass low clears the latch, and the regulator comes back through its ordinary wake-up instead of a gate that was left low when VDD returned.
 
 Conditions of use beyond the specification's rows:
 
@@ -117,7 +117,7 @@ Conditions of use beyond the specification's rows:
 | load slew, 0 to 5 mA and back, for VOUT within 3 % | at most 0.05 mA/us (5 mA in 100 us) | loadslew, every corner, extracted core |
 | VREF | VOUT, PG and the supply trip follow VREF; the monitor holds VDD_OK low while VREF is below about 0.1 x VDD, also through an enable with VREF at 0.24 V, and releases it at 0.35 to 0.45 V (VREF rising at 0.1 V/us) | monitor, every corner, 30 mismatch samples, schematic |
 | power-good response to a 100 ns load step | PG falls within 1 us of VOUT leaving 1.14 V (0.74 us worst) | loadstep, slow_cold, extracted core |
-| capacitance at VOUT | none beyond the 100 pF on chip; the phase margin at 0 mA falls below 45 deg with about 250 pF more | design review, finding R19 |
+| capacitance at VOUT | none beyond the 100 pF on chip; the phase margin at 0 mA falls below 45 deg with about 250 pF more | ac runs with capacitance added at VOUT, 0 mA, every corner, extracted core, outside the project's benches (design review, finding R19) |
 
 | Port | Domain | Direction | Function |
 |---|---|---|---|
